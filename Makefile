@@ -1,0 +1,56 @@
+# ==============================================================================
+# Makefile : builds, runs and signs off the converter
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEMO_INPUTS := -0.4682617,-0.2182617,0.0317383,0.2817383,0.4692383
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all test signoff pytest demo ron overrange budget clean
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+all: test
+
+test: signoff pytest
+
+# Every configuration is run whole.  The command's last line is its verdict.
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Main job and longer runs, outside CI
+# ------------------------------------------------------------------------------
+
+demo:
+	$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=$(DEMO_INPUTS)
+
+overrange:
+	$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=-0.6,0.6
+
+ron: doc/plots/ron.png
+
+doc/plots/ron.png: benches/ron.sp cells/tgate.spice scripts/plot_ron.py
+	mkdir -p build/ron
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/ron/
+	cd build/ron && ngspice -b ../../benches/ron.sp > ron.log 2>&1 || { cat ron.log; exit 1; }
+	$(PYTHON) scripts/plot_ron.py build/ron/ron.txt $@
+
+budget:
+	$(PYTHON) -m budget
+
+clean:
+	rm -rf build

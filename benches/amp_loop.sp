@@ -1,0 +1,266 @@
+amp_loop : residue amplifier loops in the amplify state
+* ==============================================================================
+* amp_loop.sp : DM and CM loop gains of the stage by Tian probes
+* ==============================================================================
+* Bank A amplifies (d = 0) and bank B samples, with the real switches and
+* comparators as load.  1 GH inductors close the DM loop and hold each CMFB
+* node at DC only, so the operating point exists and the loops are open
+* above a few hertz.  Each CMFB fixture follows the live sensed common mode
+* plus the sense-capacitor voltage: first the ideal balance of the
+* switched-capacitor loop (bias less reference), then the correction that a
+* short clocked transient finds.
+
+.include $ROOT/cells/stage.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+Vdd    vdd       0 {vdd}
+Vddd   vddd      0 {vddd}
+Vrefp  refp_src  0 0.85
+Vrefn  refn_src  0 0.35
+Rrefp  refp_src  vrefp 20
+Rrefn  refn_src  vrefn 20
+Iref   0         iref  10u
+Rirf   iref      0     10meg
+Vinp   inp_src   0 0.6
+Vinn   inn_src   0 0.6
+Rinp   inp_src   inp   1k
+Rinn   inn_src   inn   1k
+
+XLAD   vrefp vrefn vcm thp thn 0 ladder
+XBIAS  iref vbn_sink vbn_casc vbp_casc vbp_load vw_ref vcm vdd 0 bias
+
+* ------------------------------------------------------------------------------
+* Controls, amplify state
+* ------------------------------------------------------------------------------
+* DC levels hold the amplify state for the operating point and AC.  The
+* CMFB phases also carry a 5 MHz pulse for the clocked transient.
+Vhi    high 0 {vddd}
+Rc01   high a_feedback 100
+Rc02   high a_amplify  100
+Rc03   high a_dacz     100
+Rc04   high b_topvcm   100
+Rc05   high b_sample   100
+Rc06   high b_feedback 100
+Rc07   0    a_track    100
+Rc08   0    a_topvcm   100
+Rc09   0    a_sample   100
+Rc10   0    a_dacp     100
+Rc11   0    a_dacn     100
+Rc12   0    b_amplify  100
+Rc13   0    b_dacp     100
+Rc14   0    b_dacn     100
+Rc15   0    b_dacz     100
+Rc16   0    tie        100
+Rc17   0    hold       100
+Rc18   0    preset     100
+Rc19   0    strobe     100
+Rc20   0    select     100
+Vph1   ph1_src 0 dc 0       pulse(0 {vddd} 4n 0.5n 0.5n 96n 200n)
+Vph2   ph2_src 0 dc {vddd}  pulse({vddd} 0 2n 0.5n 0.5n 100n 200n)
+Rph1   ph1_src phase1 100
+Rph2   ph2_src phase2 100
+
+* ------------------------------------------------------------------------------
+* Stage
+* ------------------------------------------------------------------------------
+XS inp inn vrefp vrefn vcm thp thn vw_ref iref vbn_sink vbn_casc vbp_casc vbp_load
++ a_track a_topvcm a_sample a_feedback a_amplify a_dacp a_dacn a_dacz
++ b_topvcm b_sample b_feedback b_amplify b_dacp b_dacn b_dacz
++ tie hold preset strobe select phase1 phase2 hi lo
++ amp_inp amp_inn amp_outp amp_outn outp outn sense_out gate_out sense_first gate_first
++ vdd vddd 0 stage
+
+* ------------------------------------------------------------------------------
+* Tian probes in the break pairs
+* ------------------------------------------------------------------------------
+Vtp    outp       amp_outp   dc 0 ac 0
+Vtn    outn       amp_outn   dc 0 ac 0 180
+Itp    0          outp       dc 0 ac 0
+Itn    0          outn       dc 0 ac 0 180
+Vto    gate_out   sense_out  dc 0 ac 0
+Ito    0          gate_out   dc 0 ac 0
+Vtf    gate_first sense_first dc 0 ac 0
+Itf    0          gate_first dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* DC fixtures
+* ------------------------------------------------------------------------------
+* The fixtures are clamped to the supplies, which rules out a second DC
+* solution with the first-stage outputs above vdd and the loads off.
+* fixture_mode is 1 for the operating point and AC and at the start of the
+* clocked transient.  From 1 ns on it is 0, and each CMFB fixture source
+* repeats its own node, so no current flows.
+Vmode  fixture_mode      0 dc 1 pwl(0 1 1n 1 1.5n 0)
+Vcapo  correction_out    0 dc 0
+Vcapf  correction_first  0 dc 0
+Bfo    fix_out    0 v = v(fixture_mode)*min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm) + v(correction_out), 0), v(vdd))
++                     + (1 - v(fixture_mode))*v(sense_out)
+Bff    fix_first  0 v = v(fixture_mode)*min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref) + v(correction_first), 0), v(vdd))
++                     + (1 - v(fixture_mode))*v(sense_first)
+Lfp    outp       amp_inn     1g
+Lfn    outn       amp_inp     1g
+Lfo    fix_out    sense_out   1g
+Lff    fix_first  sense_first 1g
+
+.control
+set num_threads=1
+
+* clocked transient for the sense-capacitor voltages
+* ngspice's transient stops at its first steps with 1 GH inductors, so they
+* drop to 1 H here.  The CMFB fixtures then repeat their own nodes, and the
+* DM ones see only the few millivolts between output and input common mode.
+alter lfp = 1
+alter lfn = 1
+alter lfo = 1
+alter lff = 1
+tran 0.5n 2u
+let last = length(time) - 1
+let correction_out_v   = v(sense_out)[last] - (v(outp)[last] + v(outn)[last])/2 - v(vbn_sink)[last] + v(vcm)[last]
+let correction_first_v = v(sense_first)[last] - (v(xs.xota.x1p)[last] + v(xs.xota.x1n)[last])/2 - v(vbp_load)[last] + v(vw_ref)[last]
+print correction_out_v correction_first_v
+alter vcapo dc = correction_out_v
+alter vcapf dc = correction_first_v
+alter lfp = 1g
+alter lfn = 1g
+alter lfo = 1g
+alter lff = 1g
+
+* operating point and common-mode windows
+* A switched-capacitor CMFB copies any mismatch between its bias line and
+* the gate voltage the stage needs into the common mode one to one, so the
+* windows are 50 mV.  A node held in error by the fixtures would sit
+* hundreds of millivolts away.
+op
+let cm_out   = (v(outp) + v(outn))/2
+let cm_first = (v(xs.xota.x1p) + v(xs.xota.x1n))/2
+let cm_out_error   = cm_out - v(vcm)
+let cm_first_error = cm_first - v(vw_ref)
+print cm_out cm_first cm_out_error cm_first_error
+set cm_out_v = $&cm_out
+set cm_first_v = $&cm_first
+if abs(cm_out_error) > 0.05
+  echo "output common mode outside vcm +- 50 mV"
+  quit 1
+end
+if abs(cm_first_error) > 0.05
+  echo "first-stage common mode outside vw_ref +- 50 mV"
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* DM loop
+* ------------------------------------------------------------------------------
+alter vtp acmag = 1
+alter vtn acmag = 1
+ac dec 40 10 10g
+set voltage_run = $curplot
+let injected_v = v(outp)
+let injected_i = i(vtp)
+let gain_vector = db((v(amp_outp) - v(amp_outn)) / (v(amp_inp) - v(amp_inn)))
+meas ac dm_gain_db min gain_vector from=100 to=1k
+set dm_gain_db = $&dm_gain_db
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter itp acmag = 1
+alter itn acmag = 1
+ac dec 40 10 10g
+let dm_t = -1/(1 - 1/(2*({$voltage_run}.injected_i*v(outp) - {$voltage_run}.injected_v*i(vtp)) + {$voltage_run}.injected_v + i(vtp)))
+let dm_t_db    = db(dm_t)
+let dm_t_phase = 180/pi*cph(dm_t)
+meas ac dm_crossover_hz when dm_t_db=0 fall=last
+meas ac dm_phase find dm_t_phase at=dm_crossover_hz
+let dm_pm_deg = 180 + dm_phase
+while dm_pm_deg > 180
+  let dm_pm_deg = dm_pm_deg - 360
+end
+while dm_pm_deg <= -180
+  let dm_pm_deg = dm_pm_deg + 360
+end
+set dm_pm_deg = $&dm_pm_deg
+set dm_crossover_hz = $&dm_crossover_hz
+alter itp acmag = 0
+alter itn acmag = 0
+
+* ------------------------------------------------------------------------------
+* Output CM loop
+* ------------------------------------------------------------------------------
+alter vto acmag = 1
+ac dec 40 10 10g
+set voltage_run = $curplot
+let injected_v = v(gate_out)
+let injected_i = i(vto)
+alter vto acmag = 0
+alter ito acmag = 1
+ac dec 40 10 10g
+let out_t = -1/(1 - 1/(2*({$voltage_run}.injected_i*v(gate_out) - {$voltage_run}.injected_v*i(vto)) + {$voltage_run}.injected_v + i(vto)))
+let out_t_db    = db(out_t)
+let out_t_phase = 180/pi*cph(out_t)
+meas ac cm_out_crossover_hz when out_t_db=0 fall=last
+meas ac cm_out_loop_db find out_t_db at=100k
+set cm_out_loop_db = $&cm_out_loop_db
+meas ac cm_out_phase find out_t_phase at=cm_out_crossover_hz
+let cm_out_pm_deg = 180 + cm_out_phase
+while cm_out_pm_deg > 180
+  let cm_out_pm_deg = cm_out_pm_deg - 360
+end
+while cm_out_pm_deg <= -180
+  let cm_out_pm_deg = cm_out_pm_deg + 360
+end
+set cm_out_pm_deg = $&cm_out_pm_deg
+set cm_out_crossover_hz = $&cm_out_crossover_hz
+alter ito acmag = 0
+
+* ------------------------------------------------------------------------------
+* First-stage CM loop
+* ------------------------------------------------------------------------------
+alter vtf acmag = 1
+ac dec 40 10 10g
+set voltage_run = $curplot
+let injected_v = v(gate_first)
+let injected_i = i(vtf)
+alter vtf acmag = 0
+alter itf acmag = 1
+ac dec 40 10 10g
+let first_t = -1/(1 - 1/(2*({$voltage_run}.injected_i*v(gate_first) - {$voltage_run}.injected_v*i(vtf)) + {$voltage_run}.injected_v + i(vtf)))
+let first_t_db    = db(first_t)
+let first_t_phase = 180/pi*cph(first_t)
+meas ac cm_first_crossover_hz when first_t_db=0 fall=last
+meas ac cm_first_loop_db find first_t_db at=100k
+set cm_first_loop_db = $&cm_first_loop_db
+meas ac cm_first_phase find first_t_phase at=cm_first_crossover_hz
+let cm_first_pm_deg = 180 + cm_first_phase
+while cm_first_pm_deg > 180
+  let cm_first_pm_deg = cm_first_pm_deg - 360
+end
+while cm_first_pm_deg <= -180
+  let cm_first_pm_deg = cm_first_pm_deg + 360
+end
+set cm_first_pm_deg = $&cm_first_pm_deg
+set cm_first_crossover_hz = $&cm_first_crossover_hz
+alter itf acmag = 0
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* Each value was set from a vector that a failed measure would not have
+* made, so a missing figure stops the run rather than printing a stale one.
+let cm_pm_deg = $cm_out_pm_deg
+if $cm_first_pm_deg < $cm_out_pm_deg
+  let cm_pm_deg = $cm_first_pm_deg
+end
+echo "dm_gain_db = $dm_gain_db"
+echo "dm_pm_deg = $dm_pm_deg"
+echo "dm_crossover_hz = $dm_crossover_hz"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_out_pm_deg = $cm_out_pm_deg"
+echo "cm_first_pm_deg = $cm_first_pm_deg"
+echo "cm_out_crossover_hz = $cm_out_crossover_hz"
+echo "cm_first_crossover_hz = $cm_first_crossover_hz"
+echo "cm_out_loop_db = $cm_out_loop_db"
+echo "cm_first_loop_db = $cm_first_loop_db"
+echo "cm_out_v = $cm_out_v"
+echo "cm_first_v = $cm_first_v"
+.endc
+.end

@@ -1,0 +1,122 @@
+convert : whole converter, one DC input a run
+* ==============================================================================
+* convert.sp : one conversion of a DC input on transistors
+* ==============================================================================
+* Clocks, track and rst come from the bench as PWL sources with 0.5 ns
+* edges through 100 ohm.  rst holds the converter idle with bank A tracking
+* until 250 ns, and the conversion runs from h0 at 400 ns to h19, which ends
+* at 2.4 us.  Decision i is strobed at the end of half period 9 + i and
+* read 20 ns into the next one.
+
+.include $ROOT/cells/stage.spice
+.include $ROOT/cells/chordcycle.spice
+
+* The whole converter holds about 800 PSP devices.  KLU and a relative
+* tolerance of 1e-3 halve the run time against the project's 1e-4, which
+* still resolves a tenth of an LSB at the input.
+.option method=gear reltol=1e-3 klu
+
+.param start     = 400n
+.param half      = 100n
+.param vin_cm    = 0.6
+.csparam vin_diff_value = {vin_diff}
+.csparam start_value    = {start}
+.csparam half_value     = {half}
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+Vdd    vdd       0 {vdd}
+Vddd   vddd      0 {vddd}
+Vrefp  refp_src  0 0.85
+Vrefn  refn_src  0 0.35
+Rrefp  refp_src  vrefp 20
+Rrefn  refn_src  vrefn 20
+Iref   0         iref  10u
+Rirf   iref      0     10meg
+
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+Vinp   inp_src   0 {vin_cm + vin_diff/2}
+Vinn   inn_src   0 {vin_cm - vin_diff/2}
+Rinp   inp_src   vinp 1k
+Rinn   inn_src   vinn 1k
+
+* ------------------------------------------------------------------------------
+* Clocks and controls
+* ------------------------------------------------------------------------------
+* 5 MHz, clk1 high 2 ns to 98 ns of each period, clk2 102 ns to 198 ns
+Vclk1  clk1_src  0 pulse(0 {vddd} 2n   0.5n 0.5n 95.5n 200n)
+Vclk2  clk2_src  0 pulse(0 {vddd} 102n 0.5n 0.5n 95.5n 200n)
+Vrst   rst_src   0 pwl(0 {vddd} 250n {vddd} 250.5n 0)
+Vtrack trk_src   0 pwl(0 {vddd} 1350n {vddd} 1350.5n 0)
+Rclk1  clk1_src  clk1  100
+Rclk2  clk2_src  clk2  100
+Rrst   rst_src   rst   100
+Rtrack trk_src   track 100
+
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
+
+.control
+set num_threads=1
+save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
+tran 0.2n 2.43u
+
+* ------------------------------------------------------------------------------
+* Decisions and code
+* ------------------------------------------------------------------------------
+let high_sum = 0
+let low_sum  = 0
+let i = 1
+while i <= 10
+  let read_time = start_value + (10 + i)*half_value + 20e-9
+  meas tran hi_level find v(hi) at=$&read_time
+  meas tran lo_level find v(lo) at=$&read_time
+  let high_sum = high_sum + (hi_level gt 0.5*v(vddd)[0]) * 2^(10 - i)
+  let low_sum  = low_sum  + (lo_level gt 0.5*v(vddd)[0]) * 2^(10 - i)
+  unlet hi_level lo_level
+  let i = i + 1
+end
+let code           = floor((high_sum + low_sum + 1)/2)
+let lsb            = 1/1024
+let ideal_code     = floor((vin_diff_value + 0.5)/lsb)
+let code_error_lsb = abs(code - ideal_code)
+
+* ------------------------------------------------------------------------------
+* Summing-node step over each strobe, residues 1 to 9
+* ------------------------------------------------------------------------------
+* From 3 ns before the clock edge, ahead of the early phase, to 0.5 ns after
+* it, ahead of the main phase: a DAC switch that moved at the strobe while
+* the loop was closed would show here.
+let summing = v(xdut.amp_inp) - v(xdut.amp_inn)
+let summing_step_mv = 0
+let i = 1
+while i <= 9
+  let before = start_value + (10 + i)*half_value - 3e-9
+  let after  = start_value + (10 + i)*half_value + 0.5e-9
+  meas tran summing_before find summing at=$&before
+  meas tran summing_after  find summing at=$&after
+  let step = 1000*abs(summing_after - summing_before)
+  if step gt summing_step_mv
+    let summing_step_mv = step
+  end
+  unlet summing_before summing_after
+  let i = i + 1
+end
+
+* ------------------------------------------------------------------------------
+* Power over the conversion
+* ------------------------------------------------------------------------------
+let delivered = -v(vdd)*i(vdd) - v(vddd)*i(vddd) - v(refp_src)*i(vrefp) - v(refn_src)*i(vrefn) + v(iref)*10e-6
+let from_time = start_value
+let to_time   = start_value + 20*half_value
+meas tran power_w avg delivered from=$&from_time to=$&to_time
+let power_mw = 1000*power_w
+
+print code ideal_code code_error_lsb power_mw summing_step_mv
+.endc
+.end

@@ -1,0 +1,70 @@
+startup : converter start-up from a supply ramp
+* ==============================================================================
+* startup.sp : supply ramp with rst, converter left tracking
+* ==============================================================================
+* Every capacitor starts uncharged (uic) and the supplies and references
+* ramp in 1 us.  rst is held for the first 2 us with the clocks running,
+* and track stays high, so the amplifier sits in its reset tie.  The output
+* common mode is read 5 us after the ramp.
+
+.include $ROOT/cells/stage.spice
+.include $ROOT/cells/chordcycle.spice
+
+* The whole converter holds about 800 PSP devices.  KLU and a relative
+* tolerance of 1e-3 halve the run time against the project's 1e-4, which
+* still resolves a tenth of an LSB at the input.
+.option method=gear reltol=1e-3 klu
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+Vdd    vdd       0 pwl(0 0 1u {vdd})
+Vddd   vddd      0 pwl(0 0 1u {vddd})
+Vrefp  refp_src  0 pwl(0 0 1u 0.85)
+Vrefn  refn_src  0 pwl(0 0 1u 0.35)
+Rrefp  refp_src  vrefp 20
+Rrefn  refn_src  vrefn 20
+Iref   0         iref  pwl(0 0 1u 10u)
+Rirf   iref      0     10meg
+
+* ------------------------------------------------------------------------------
+* Input at mid-scale
+* ------------------------------------------------------------------------------
+Vinp   inp_src   0 pwl(0 0 1u 0.6)
+Vinn   inn_src   0 pwl(0 0 1u 0.6)
+Rinp   inp_src   vinp 1k
+Rinn   inn_src   vinn 1k
+
+* ------------------------------------------------------------------------------
+* Clocks and controls
+* ------------------------------------------------------------------------------
+* Clocks and rst follow the logic supply during the ramp.
+Vclk1u clk1_unit 0 pulse(0 1 2n   0.5n 0.5n 95.5n 200n)
+Vclk2u clk2_unit 0 pulse(0 1 102n 0.5n 0.5n 95.5n 200n)
+Vrstu  rst_unit  0 pwl(0 1 2u 1 2.0005u 0)
+Bclk1  clk1_src  0 v = v(vddd) * v(clk1_unit)
+Bclk2  clk2_src  0 v = v(vddd) * v(clk2_unit)
+Brst   rst_src   0 v = v(vddd) * v(rst_unit)
+Btrack trk_src   0 v = v(vddd)
+Rclk1  clk1_src  clk1  100
+Rclk2  clk2_src  clk2  100
+Rrst   rst_src   rst   100
+Rtrack trk_src   track 100
+
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
+
+.control
+set num_threads=1
+save v(xdut.outp) v(xdut.outn) v(xdut.vcm) v(refp_src) v(refn_src)
+tran 0.5n 6u uic
+let cm_error = (v(xdut.outp) + v(xdut.outn))/2 - (v(refp_src) + v(refn_src))/2
+meas tran cm_error_rst find cm_error at=1.99u
+meas tran cm_error_end find cm_error at=6u
+let cm_error_mv     = 1000*abs(cm_error_end)
+let cm_error_rst_mv = 1000*abs(cm_error_rst)
+print cm_error_rst_mv cm_error_mv
+.endc
+.end
