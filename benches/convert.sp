@@ -64,7 +64,7 @@ XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 .control
 set num_threads=1
 save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
-tran 0.2n 2.43u
+tran 1n 2.43u
 
 * ------------------------------------------------------------------------------
 * Decisions and code
