@@ -16,6 +16,11 @@ convert : whole converter, one DC input a run
 * still resolves a tenth of an LSB at the input.
 .option method=gear reltol=1e-3 klu
 
+* A 1 Tohm shunt on every node, the models' internal nodes too, lets the
+* operating point converge at -20 C, where the nodes between series
+* switches that are all off are otherwise singular.
+.option rshunt=1e12
+
 .param start     = 400n
 .param half      = 100n
 .param vin_cm    = 0.6

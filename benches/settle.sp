@@ -11,6 +11,11 @@ settle : full-scale residue step of the stage
 
 .include $ROOT/cells/stage.spice
 
+* A 1 Tohm shunt on every node, the models' internal nodes too, lets the
+* operating point converge at -20 C, where the nodes between series
+* switches that are all off are otherwise singular.
+.option rshunt=1e12
+
 .param step_start = 1702n
 .csparam step_start_value = {step_start}
 

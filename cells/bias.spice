@@ -15,6 +15,9 @@
 * own Vds under a pair replica, and the sink diode is fed by a replica of
 * the output PMOS through a follower that holds its drain near the output
 * common mode, so that both CMFB biases see the stage's own currents.
+* The follower's Vgs still varies over the corners, and the sink replica is
+* made 2.5 % narrow, which centres the output common mode between slow_cold
+* at -20 C and fast_hot at 105 C.
 
 .subckt bias vbn vbn_sink vbn_casc vbp_casc vbp_load vw_ref vcm vdd vss
 
@@ -29,7 +32,7 @@ XMS3  vw_ref      vbn vss vss sg13_lv_nmos w=4u  l=1u    ng=1 as=1.36p ad=1.36p 
 * ------------------------------------------------------------------------------
 * PMOS cascode gate line
 * ------------------------------------------------------------------------------
-XMPC  pcasc_diode pcasc_diode vdd vdd sg13_lv_pmos w=3u  l=0.3u  ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ one cascode finger
+XMPC  pcasc_diode pcasc_diode vdd vdd sg13_lv_pmos w=6u  l=0.3u  ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u  $ cascode current density
 XRPC  pcasc_diode vbp_casc    vss     rppd         w=0.5u l=49u                                             $ 25 kohm, load Vds
 
 * ------------------------------------------------------------------------------
@@ -46,15 +49,15 @@ XMRS  replica_tail vbn     vss vss sg13_lv_nmos w=8u   l=1u    ng=2 as=2.72p ad=
 * ------------------------------------------------------------------------------
 * Output sink reference
 * ------------------------------------------------------------------------------
-XMPS  sink_drain  vw_ref     vdd        vdd sg13_lv_pmos w=3u l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ second-stage replica current
-XMSK  sink_drain  vbn_sink   vss        vss sg13_lv_nmos w=8u l=2u    ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ sink over ten, same length
-XMSF  vdd         sink_drain vbn_sink   vss sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u  $ follower, diode Vds near 0.6 V
+XMPS  sink_drain  vw_ref     vdd        vdd sg13_lv_pmos w=9u l=0.25u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ second-stage replica current
+XMSK  sink_drain  vbn_sink   vss        vss sg13_lv_nmos w=7.8u l=2u  ng=2 as=2.65p ad=1.48p ps=17.0u pd=8.56u  $ sink over ten, 2.5 % narrow
+XMSF  vdd         sink_drain vbn_sink   vss sg13_lv_nmos w=80u l=4u   ng=8 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ long, low Vgs, drain near 0.6 V
 XMS4  vbn_sink    vbn        vss        vss sg13_lv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit, follower bias
 
 * ------------------------------------------------------------------------------
 * Second-stage replica
 * ------------------------------------------------------------------------------
-XMRP  vw_ref      vw_ref   vdd vdd sg13_lv_pmos w=3u  l=0.25u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ output PMOS over ten
+XMRP  vw_ref      vw_ref   vdd vdd sg13_lv_pmos w=9u  l=0.25u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ output PMOS over ten
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -21,16 +21,16 @@ XM1P  s1p  inp        tail vss sg13_lv_nmos w=20u l=0.5u  ng=4  as=5.3p  ad=3.8p
 XM1N  s1n  inn        tail vss sg13_lv_nmos w=20u l=0.5u  ng=4  as=5.3p  ad=3.8p  ps=32.1u pd=21.5u  $ matched pair
 XM3P  x1p  vbn_casc   s1p  vss sg13_lv_nmos w=15u l=1u    ng=3  as=3.6p  ad=3.6p  ps=21.4u pd=21.4u  $ long for output resistance
 XM3N  x1n  vbn_casc   s1n  vss sg13_lv_nmos w=15u l=1u    ng=3  as=3.6p  ad=3.6p  ps=21.4u pd=21.4u  $ three bias-diode fingers
-XM5P  x1p  vbp_casc   d5p  vdd sg13_lv_pmos w=9u  l=0.3u  ng=3  as=2.16p ad=2.16p ps=13.4u pd=13.4u  $ three bias-diode fingers
-XM5N  x1n  vbp_casc   d5n  vdd sg13_lv_pmos w=9u  l=0.3u  ng=3  as=2.16p ad=2.16p ps=13.4u pd=13.4u  $ short, little headroom needed
+XM5P  x1p  vbp_casc   d5p  vdd sg13_lv_pmos w=18u l=0.3u  ng=6  as=4.32p ad=3.42p ps=26.9u pd=20.3u  $ three bias-diode units
+XM5N  x1n  vbp_casc   d5n  vdd sg13_lv_pmos w=18u l=0.3u  ng=6  as=4.32p ad=3.42p ps=26.9u pd=20.3u  $ wide for Vsd at fast_hot
 XM7P  d5p  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ 30 uA at 0.25 V Vds
 XM7N  d5n  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ three preset-diode units
 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
 * ------------------------------------------------------------------------------
-XM6P  outp x1p        vdd  vdd sg13_lv_pmos w=30u l=0.25u ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ 100 uA at 0.6 V Vsg, ten replicas
-XM6N  outn x1n        vdd  vdd sg13_lv_pmos w=30u l=0.25u ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ matched
+XM6P  outp x1p        vdd  vdd sg13_lv_pmos w=90u l=0.25u ng=18 as=18.6p ad=17.1p ps=107.5u pd=96.8u  $ 100 uA, Vsg low for cascode headroom
+XM6N  outn x1n        vdd  vdd sg13_lv_pmos w=90u l=0.25u ng=18 as=18.6p ad=17.1p ps=107.5u pd=96.8u  $ matched
 XM8P  outp gate_out   vss  vss sg13_lv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ 100 uA, long for second-stage gain
 XM8N  outn gate_out   vss  vss sg13_lv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ ten sink-diode units
 XCCP  s1p  outp       cap_cmim w=22.1u l=22.1u                                                    $ 0.8 pF, 80 MHz GBW

@@ -51,7 +51,8 @@ amp_loop gave 66 dB at typical process and 105 C against the 70 dB row.  The
 input pair's Vgs falls by about 0.1 V from cold to hot, so its source rose
 while the NMOS cascode gate stayed put, and the pair entered triode.  The
 NMOS cascode gate line now starts from a replica of the pair's source, and
-the output sinks are 2 um long.  The figure rose to 71.9 dB.
+the output sinks are 2 um long.  The figure rose to 71.3 dB at typical
+process and 105 C.
 
 1.5 Common-mode offsets of the switched-capacitor CMFB
 ------------------------------------------------------
@@ -95,7 +96,14 @@ One convert run took 8 minutes with the project's default tolerance, which
 would have put the 48 runs of the sign-off at about 380 CPU minutes.  The
 kit cells of the phases block make up more than half of the 800 devices,
 and device evaluation takes over 90 % of the time.  convert and startup now
-run with KLU and a relative tolerance of 1e-3, about 4 minutes a run.
+run with KLU and a relative tolerance of 1e-3, which brought a run to about
+4 minutes.  That still put the 48 runs at about 200 CPU minutes.  ngspice
+takes its largest time step from the print step when none is given, and
+convert's print step of 0.2 ns forced short steps through the quiet part of
+every phase.  With a print step of 1 ns a run at typical and
+vin_diff = 0.1567383 V takes 95 s and gives the ideal code 672.  A print
+step of 2 ns gave the same code and summing-node step, but saved only 6 %,
+so 1 ns was kept.
 
 1.9 Kit tie cell at slow_cold
 -----------------------------

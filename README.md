@@ -13,9 +13,10 @@ cascode Miller compensation closes the loop. Each compensation capacitor
 returns from an output to the source of the NMOS cascode on the same side,
 so no nulling resistor is needed.
 
-This release is the first cut at the typical corner: every analog block is
-hand-written SPICE on the kit's devices, the clock phases are kit standard
-cells, and the phases come from the bench until the controller exists.
+This release is the first cut at the typical corner. Every analog block is
+hand-written SPICE on the kit's devices, and the clock phases are made by
+kit standard cells. The bench drives clk1, clk2, track and rst until the
+controller exists.
 
 ## 1. Block diagram
 
