@@ -119,3 +119,66 @@ The strobe rose only 50 to 180 ps after the top-plate controls fell, less
 than the delay of the switches' local inverters, so the comparators could
 kick back onto a sampling bank whose top-plate PMOS was still on.  A short
 delay cell now sits in each strobe term.
+
+1.11 Operating point at -20 C
+-----------------------------
+
+Every convert run at slow_cold stopped before its transient.  ngspice found
+a singular matrix at an internal node of an NMOS between series devices
+that were all off (a four-input NAND of the phases block and the bank's
+DAC switches), gmin and source stepping failed, and so did the transient
+operating point.  settle reached its operating point at -20 C only through
+the transient fallback.  Both decks now set ``rshunt=1e12``.  A 1 Tohm
+shunt draws 0.6 pA at 0.6 V, which moves a 0.5 pF sample by about 2.4 uV
+over 2 us, far below an LSB.
+
+1.12 Gain of 60 dB at slow_cold and 105 C
+-----------------------------------------
+
+amp_loop gave 60.0 dB at slow_cold and 105 C.  The first-stage outputs sit
+one Vsg of the second-stage PMOS below vdd, 0.54 V at 1.08 V, which left
+the NMOS cascode 0.13 V of Vds against about 0.19 V of saturation voltage.
+Three attempts were run, each on amp_loop at all three corners and both
+temperatures.
+
+1. The second-stage PMOS doubled to 60 um (replicas to match) gave 69.4 dB
+   at slow_cold and 105 C.
+2. At 90 um the figure rose to 71.8 dB, but fast_hot at 105 C fell to
+   69.8 dB.  Its lower Vsg lifted the first-stage outputs into the PMOS
+   cascode, which kept only 0.145 V of Vsd.  A smaller load drop (20 kohm
+   in place of 25 kohm) lowered both figures.
+3. At 90 um with the PMOS cascode and its bias diode twice as wide, every
+   corner and temperature gave 72.9 dB or more, and the differential phase
+   margin rose from 69.5 to 71.9 degrees, because the larger second-stage
+   gm moves the output pole up.
+
+The third is in the design.  Its first-stage output common mode is 0.56 V
+at slow_cold and -20 C, 10 mV above the plan's window, which costs nothing
+measurable in phase margin.
+
+1.13 Output common mode at slow_cold and -20 C
+----------------------------------------------
+
+startup gave 12.8 mV at slow_cold and -20 C against the 10 mV row, and
+amp_loop showed the same offset (+9.6 mV).  The sink reference's follower
+held the replica's drain one Vgs above vbn_sink, near 0.95 V at the slow
+corner and cold rather than at the output common mode, so the PMOS replica
+had only 0.13 V of Vsd and carried less than a tenth of the output current.
+The attempts below were each run on amp_loop at every corner and on startup
+at the corner that bound.
+
+1. A 20 kohm rppd from the replica drain to the diode, in place of the
+   follower, gave -3.5 to -8.2 mV in amp_loop, all low, because the sink
+   replica then sat at 0.4 V of Vds.
+2. A long follower (40 um by 4 um, weak inversion near the long-channel
+   threshold) gave 10.05 mV in startup at slow_cold and -20 C.
+3. With the wider second-stage PMOS of 1.12 and a follower of 80 um by
+   4 um, the spread over corners was +7.4 to -7.0 mV in amp_loop, and
+   startup sits 2 to 3.6 mV above amp_loop.  A sink replica 5 % narrow
+   overshot to 11.0 mV at fast_hot and 105 C.  At 2.5 % narrow startup gave
+   7.6 mV at slow_cold and -20 C and 8.0 mV at fast_hot and 105 C.
+
+The last is in the design and meets the row with about 2 mV to spare at
+either end.  The reference still spans about 15 mV over the corners.  A
+replica loop with its own amplifier, which holds the replica drain at vcm,
+is the lasting fix.
