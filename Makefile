@@ -38,8 +38,15 @@ pytest:
 demo:
 	$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=$(DEMO_INPUTS)
 
+# Both rows judge against an ideal code beyond the range, so the command's
+# own status fails here.  The target reads the codes themselves, and a run
+# that prints no code fails it.
 overrange:
-	$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=-0.6,0.6
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=-0.6,0.6 | tee build/overrange.log
+	grep -q "vin_diff=-0.6:.* code=0," build/overrange.log
+	grep -q "vin_diff=0.6:.* code=1023," build/overrange.log
+	@echo "over-range inputs give codes 0 and 1023"
 
 ron: doc/plots/ron.png
 

@@ -21,6 +21,11 @@ convert : whole converter, one DC input a run
 * switches that are all off are otherwise singular.
 .option rshunt=1e12
 
+* At fast_hot and -0.2807617 V the default truncation tolerance (trtol=7)
+* stopped the transient at 2.298 us with a time step of 1e-21 s.  The
+* tighter trtol of 5 passes there and costs about 1 % of CPU time.
+.option trtol=5
+
 .param start     = 400n
 .param half      = 100n
 .param vin_cm    = 0.6
@@ -70,6 +75,14 @@ XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 set num_threads=1
 save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
 tran 1n 2.43u
+
+* A transient cut short by a time-step failure prints no figure, since the
+* reads past its end would find nothing and leave earlier values standing.
+let stop_time = time[length(time) - 1]
+if stop_time lt 2.429e-6
+  echo convert: the transient stopped at $&stop_time s, so no figure is printed
+  quit
+end
 
 * ------------------------------------------------------------------------------
 * Decisions and code

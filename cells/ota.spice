@@ -24,7 +24,7 @@ XM3N  x1n  vbn_casc   s1n  vss sg13_lv_nmos w=15u l=1u    ng=3  as=3.6p  ad=3.6p
 XM5P  x1p  vbp_casc   d5p  vdd sg13_lv_pmos w=18u l=0.3u  ng=6  as=4.32p ad=3.42p ps=26.9u pd=20.3u  $ three bias-diode units
 XM5N  x1n  vbp_casc   d5n  vdd sg13_lv_pmos w=18u l=0.3u  ng=6  as=4.32p ad=3.42p ps=26.9u pd=20.3u  $ wide for Vsd at fast_hot
 XM7P  d5p  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ 30 uA at 0.25 V Vds
-XM7N  d5n  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ three preset-diode units
+XM7N  d5n  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ three load-reference units
 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
@@ -39,22 +39,22 @@ XCCN  s1n  outn       cap_cmim w=22.1u l=22.1u                                  
 * ------------------------------------------------------------------------------
 * Output CMFB, sense and refresh capacitors
 * ------------------------------------------------------------------------------
-XCSOP outp      sense_out cap_cmim w=10.6u l=10.6u  $ 200 fF, a third of the sink gates
-XCSON outn      sense_out cap_cmim w=10.6u l=10.6u  $ matched
-XCOAP oa_p_top  oa_p_bot  cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
-XCOAN oa_n_top  oa_n_bot  cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
-XCOBP ob_p_top  ob_p_bot  cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
-XCOBN ob_n_top  ob_n_bot  cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
+XCSOP out_tap_p   sense_out   cap_cmim w=10.6u l=10.6u  $ 200 fF, a third of the sink gates
+XCSON out_tap_n   sense_out   cap_cmim w=10.6u l=10.6u  $ matched
+XCOAP oa_p_top    oa_p_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
+XCOAN oa_n_top    oa_n_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
+XCOBP ob_p_top    ob_p_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
+XCOBN ob_n_top    ob_n_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
 
 * ------------------------------------------------------------------------------
 * First-stage CMFB, sense and refresh capacitors
 * ------------------------------------------------------------------------------
-XCSFP x1p       sense_first cap_cmim w=7.2u  l=7.2u   $ 100 fF, near the second-stage gate
-XCSFN x1n       sense_first cap_cmim w=7.2u  l=7.2u   $ matched
-XCFAP fa_p_top  fa_p_bot    cap_cmim w=7.2u  l=7.2u   $ 100 fF, equal to the sense
-XCFAN fa_n_top  fa_n_bot    cap_cmim w=7.2u  l=7.2u   $ 100 fF, equal to the sense
-XCFBP fb_p_top  fb_p_bot    cap_cmim w=7.2u  l=7.2u   $ 100 fF, equal to the sense
-XCFBN fb_n_top  fb_n_bot    cap_cmim w=7.2u  l=7.2u   $ 100 fF, equal to the sense
+XCSFP first_tap_p sense_first cap_cmim w=7.2u l=7.2u  $ 100 fF, near the second-stage gate
+XCSFN first_tap_n sense_first cap_cmim w=7.2u l=7.2u  $ matched
+XCFAP fa_p_top    fa_p_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
+XCFAN fa_n_top    fa_n_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
+XCFBP fb_p_top    fb_p_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
+XCFBN fb_n_top    fb_n_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
 
 * ------------------------------------------------------------------------------
 * Refresh switches, output loop
@@ -63,92 +63,106 @@ XCFBN fb_n_top  fb_n_bot    cap_cmim w=7.2u  l=7.2u   $ 100 fF, equal to the sen
 * phase2; set B does the reverse, so the loop is refreshed every half period.
 * Refresh capacitors equal to the sense capacitors halve a balance error
 * every half period.
-XSO01N oa_p_top phase1       vcm   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 200 fF in 100 ns
-XSO01P oa_p_top phase1_b       vcm vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mobility ratio
-XSO02N oa_p_bot phase1       vbn_sink   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO02P oa_p_bot phase1_b       vbn_sink vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO03N oa_p_top phase2      outp   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO03P oa_p_top phase2_b      outp vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO04N oa_p_bot phase2 sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO04P oa_p_bot phase2_b sense_out vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO05N oa_n_top phase1       vcm   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO05P oa_n_top phase1_b       vcm vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO06N oa_n_bot phase1       vbn_sink   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO06P oa_n_bot phase1_b       vbn_sink vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO07N oa_n_top phase2      outn   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO07P oa_n_top phase2_b      outn vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO08N oa_n_bot phase2 sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO08P oa_n_bot phase2_b sense_out vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO09N ob_p_top phase2       vcm   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO09P ob_p_top phase2_b       vcm vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO10N ob_p_bot phase2       vbn_sink   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO10P ob_p_bot phase2_b       vbn_sink vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO11N ob_p_top phase1      outp   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO11P ob_p_top phase1_b      outp vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO12N ob_p_bot phase1 sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO12P ob_p_bot phase1_b sense_out vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO13N ob_n_top phase2       vcm   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO13P ob_n_top phase2_b       vcm vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO14N ob_n_bot phase2       vbn_sink   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO14P ob_n_bot phase2_b       vbn_sink vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO15N ob_n_top phase1      outn   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO15P ob_n_top phase1_b      outn vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSO16N ob_n_bot phase1 sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSO16P ob_n_bot phase1_b sense_out vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO01N oa_p_top    phase1   vcm         vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 200 fF in 100 ns
+XSO01P oa_p_top    phase1_b vcm         vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mobility ratio
+XSO02N oa_p_bot    phase1   vbn_sink    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO02P oa_p_bot    phase1_b vbn_sink    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO03N oa_p_top    phase2   out_tap_p   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO03P oa_p_top    phase2_b out_tap_p   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO04N oa_p_bot    phase2   sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO04P oa_p_bot    phase2_b sense_out   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO05N oa_n_top    phase1   vcm         vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO05P oa_n_top    phase1_b vcm         vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO06N oa_n_bot    phase1   vbn_sink    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO06P oa_n_bot    phase1_b vbn_sink    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO07N oa_n_top    phase2   out_tap_n   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO07P oa_n_top    phase2_b out_tap_n   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO08N oa_n_bot    phase2   sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO08P oa_n_bot    phase2_b sense_out   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO09N ob_p_top    phase2   vcm         vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO09P ob_p_top    phase2_b vcm         vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO10N ob_p_bot    phase2   vbn_sink    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO10P ob_p_bot    phase2_b vbn_sink    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO11N ob_p_top    phase1   out_tap_p   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO11P ob_p_top    phase1_b out_tap_p   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO12N ob_p_bot    phase1   sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO12P ob_p_bot    phase1_b sense_out   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO13N ob_n_top    phase2   vcm         vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO13P ob_n_top    phase2_b vcm         vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO14N ob_n_bot    phase2   vbn_sink    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO14P ob_n_bot    phase2_b vbn_sink    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO15N ob_n_top    phase1   out_tap_n   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO15P ob_n_top    phase1_b out_tap_n   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSO16N ob_n_bot    phase1   sense_out   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSO16P ob_n_bot    phase1_b sense_out   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
 
 * ------------------------------------------------------------------------------
 * Refresh switches, first-stage loop
 * ------------------------------------------------------------------------------
-XSF01N fa_p_top phase1      vw_ref   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 100 fF in 100 ns
-XSF01P fa_p_top phase1_b      vw_ref vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mobility ratio
-XSF02N fa_p_bot phase1    vbp_load   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF02P fa_p_bot phase1_b    vbp_load vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF03N fa_p_top phase2         x1p   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF03P fa_p_top phase2_b         x1p vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF04N fa_p_bot phase2 sense_first   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF04P fa_p_bot phase2_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF05N fa_n_top phase1      vw_ref   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF05P fa_n_top phase1_b      vw_ref vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF06N fa_n_bot phase1    vbp_load   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF06P fa_n_bot phase1_b    vbp_load vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF07N fa_n_top phase2         x1n   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF07P fa_n_top phase2_b         x1n vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF08N fa_n_bot phase2 sense_first   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF08P fa_n_bot phase2_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF09N fb_p_top phase2      vw_ref   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF09P fb_p_top phase2_b      vw_ref vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF10N fb_p_bot phase2    vbp_load   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF10P fb_p_bot phase2_b    vbp_load vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF11N fb_p_top phase1         x1p   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF11P fb_p_top phase1_b         x1p vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF12N fb_p_bot phase1 sense_first   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF12P fb_p_bot phase1_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF13N fb_n_top phase2      vw_ref   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF13P fb_n_top phase2_b      vw_ref vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF14N fb_n_bot phase2    vbp_load   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF14P fb_n_bot phase2_b    vbp_load vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF15N fb_n_top phase1         x1n   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF15P fb_n_top phase1_b         x1n vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
-XSF16N fb_n_bot phase1 sense_first   vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
-XSF16P fb_n_bot phase1_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF01N fa_p_top    phase1   vw_ref      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 100 fF in 100 ns
+XSF01P fa_p_top    phase1_b vw_ref      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mobility ratio
+XSF02N fa_p_bot    phase1   vbp_load    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF02P fa_p_bot    phase1_b vbp_load    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF03N fa_p_top    phase2   first_tap_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF03P fa_p_top    phase2_b first_tap_p vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF04N fa_p_bot    phase2   sense_first vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF04P fa_p_bot    phase2_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF05N fa_n_top    phase1   vw_ref      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF05P fa_n_top    phase1_b vw_ref      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF06N fa_n_bot    phase1   vbp_load    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF06P fa_n_bot    phase1_b vbp_load    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF07N fa_n_top    phase2   first_tap_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF07P fa_n_top    phase2_b first_tap_n vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF08N fa_n_bot    phase2   sense_first vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF08P fa_n_bot    phase2_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF09N fb_p_top    phase2   vw_ref      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF09P fb_p_top    phase2_b vw_ref      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF10N fb_p_bot    phase2   vbp_load    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF10P fb_p_bot    phase2_b vbp_load    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF11N fb_p_top    phase1   first_tap_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF11P fb_p_top    phase1_b first_tap_p vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF12N fb_p_bot    phase1   sense_first vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF12P fb_p_bot    phase1_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF13N fb_n_top    phase2   vw_ref      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF13P fb_n_top    phase2_b vw_ref      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF14N fb_n_bot    phase2   vbp_load    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF14P fb_n_bot    phase2_b vbp_load    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF15N fb_n_top    phase1   first_tap_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF15P fb_n_top    phase1_b first_tap_n vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
+XSF16N fb_n_bot    phase1   sense_first vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
+XSF16P fb_n_bot    phase1_b sense_first vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
 
 * ------------------------------------------------------------------------------
 * Preset
 * ------------------------------------------------------------------------------
-* preset diode-connects the output sinks and, through their cascodes, the
-* PMOS loads.  A DC solution then exists, the first-stage outputs start near
-* vw_ref and the outputs near the sinks' Vgs, never at a rail, and the
-* refresh capacitors move the outputs up to vcm within a few half periods.
-* Holding the gate lines at bias instead let both sensed nodes float to the
-* rails, and the stage latched off when the reset tie closed.
-XSP1N gate_out   preset   outp     vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ diode-connects the sinks
-XSP1P gate_out   preset_b outp     vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
-XSP2N gate_out   preset   outn     vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ diode-connects the sinks
-XSP2P gate_out   preset_b outn     vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
-XSP3N gate_first preset   x1p      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ diode-connects the loads
-XSP3P gate_first preset_b x1p      vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
-XSP4N gate_first preset   x1n      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ diode-connects the loads
-XSP4P gate_first preset_b x1n      vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
+* preset opens each sense tap from its output, holds the tap at the loop's
+* reference and the gate line at its bias.  Sense and refresh capacitors then
+* carry the balanced charge when preset falls, and the loop pulls the outputs
+* to vcm at its own bandwidth.  Diode-connecting the sinks and loads instead
+* left the outputs near 0.45 V for about ten half periods, and at slow_cold
+* the reset tie closed on an input common mode that starved the tail.
+* Holding the outputs at vcm drew the second stage's imbalance from the
+* ladder's 12 kohm tap, which rose to 1.0 V during the supply ramp.
+XST1N outp        preset_b out_tap_p   vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 400 fF tap, pole near 100 MHz
+XST1P outp        preset   out_tap_p   vdd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ mobility ratio
+XST2N outn        preset_b out_tap_n   vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 400 fF tap, pole near 100 MHz
+XST2P outn        preset   out_tap_n   vdd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ mobility ratio
+XST3N x1p         preset_b first_tap_p vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small on the first-stage output
+XST3P x1p         preset   first_tap_p vdd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ mobility ratio
+XST4N x1n         preset_b first_tap_n vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small on the first-stage output
+XST4P x1n         preset   first_tap_n vdd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ mobility ratio
+XSP1N out_tap_p   preset   vcm      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 200 fF in rst
+XSP1P out_tap_p   preset_b vcm      vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
+XSP2N out_tap_n   preset   vcm      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 200 fF in rst
+XSP2P out_tap_n   preset_b vcm      vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
+XSP3N first_tap_p preset   vw_ref   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 100 fF in rst
+XSP3P first_tap_p preset_b vw_ref   vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
+XSP4N first_tap_n preset   vw_ref   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 100 fF in rst
+XSP4P first_tap_n preset_b vw_ref   vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
+XSP5N gate_out    preset   vbn_sink vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ sink gates in rst
+XSP5P gate_out    preset_b vbn_sink vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
+XSP6N gate_first  preset   vbp_load vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ load gates in rst
+XSP6P gate_first  preset_b vbp_load vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
 
 * ------------------------------------------------------------------------------
 * Local inverters
@@ -157,7 +171,7 @@ XI1N  phase1_b phase1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 XI1P  phase1_b phase1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced edges
 XI2N  phase2_b phase2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 16 small gates
 XI2P  phase2_b phase2 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced edges
-XI3N  preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ four preset gates
+XI3N  preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ ten preset gates
 XI3P  preset_b preset vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced edges
 
 * ------------------------------------------------------------------------------
@@ -179,4 +193,8 @@ XW13 gate_first  vss cparasitic c=10f
 XW14 phase1_b    vss cparasitic c=10f
 XW15 phase2_b    vss cparasitic c=10f
 XW16 preset_b    vss cparasitic c=3f
+XW17 out_tap_p   vss cparasitic c=3f
+XW18 out_tap_n   vss cparasitic c=3f
+XW19 first_tap_p vss cparasitic c=3f
+XW20 first_tap_n vss cparasitic c=3f
 .ends ota

@@ -33,7 +33,7 @@ input pair off.  Preset now diode-connects the PMOS loads (through their
 cascodes) and the output sinks, so both sensed nodes stay near their
 operating points, and the amplifier inputs stay on vcm until two main
 phases after rst.  The startup bench, which leaves the converter tracking,
-covers the case.
+covers the case.  The diode connections were later replaced (1.14).
 
 1.3 Reference collapse from presetting the outputs
 --------------------------------------------------
@@ -152,8 +152,8 @@ temperatures.
    margin rose from 69.5 to 71.9 degrees, because the larger second-stage
    gm moves the output pole up.
 
-The third is in the design.  Its first-stage output common mode is 0.56 V
-at slow_cold and -20 C, 10 mV above the plan's window, which costs nothing
+The third is in the design.  Its first-stage output common mode is 0.562 V
+at slow_cold and -20 C, 12 mV above the plan's window, which costs nothing
 measurable in phase margin.
 
 1.13 Output common mode at slow_cold and -20 C
@@ -178,7 +178,53 @@ at the corner that bound.
    overshot to 11.0 mV at fast_hot and 105 C.  At 2.5 % narrow startup gave
    7.6 mV at slow_cold and -20 C and 8.0 mV at fast_hot and 105 C.
 
-The last is in the design and meets the row with about 2 mV to spare at
-either end.  The reference still spans about 15 mV over the corners.  A
+The last is in the design.  With the preset of 1.14 the whole sign-off
+gives 7.5 mV at slow_cold and -20 C and 8.7 mV at fast_hot and 105 C, so
+the row holds with 1.3 mV to spare.  The reference still spans about 15 mV over the corners.  A
 replica loop with its own amplifier, which holds the replica drain at vcm,
 is the lasting fix.
+
+1.14 Conversions lost at slow_cold after reset
+----------------------------------------------
+
+The first whole sign-off at every corner gave 32 and 33 LSB at slow_cold
+for +0.2817383 and -0.2807617 V.  A saved convert run showed why.  The
+diode preset of 1.2 left each sense capacitor with no voltage across it,
+so the output common mode started near the sinks' Vgs, 0.45 V.  The sink
+gates load the sense node with about 3 pF, so each refresh corrected only
+a few percent of the error, and at slow_cold the common mode was still
+0.53 V when the hold ended.  The reset tie then closed on an input common
+mode that starved the tail, the outputs fell to 0.2 V, and after tracking
+they jumped to 1.05 V.  The residues ran with the outputs near the rails,
+and the comparators read them wrongly.  The other inputs passed by chance.
+
+Preset now opens each sense tap from its output and holds the tap at the
+loop's reference (vcm or vw_ref) while the gate line sits at its bias, so
+the sense and refresh capacitors hold the balanced charge when preset
+falls.  The outputs may sit at a rail during rst, since the inputs are on
+vcm, and the loops pull them in at their own bandwidth.  With the 1 kohm
+transmission gate of the banks as tap switch, the same convert run gave
+code 800, its ideal, but the differential phase margin at slow_cold and
+-20 C fell from 71.9 to 67.4 degrees, since the gate's channel hangs on the
+first-stage outputs.  Tap switches of 2 um and 4 um by 0.3 um left 71.7
+degrees and cost the first-stage common-mode loop 4.4 degrees (65.2).
+The whole sign-off with these switches gave 0 LSB at +0.2817383 V and
+1 LSB at -0.2807617 V at slow_cold, and at most 1 LSB there over all
+sixteen inputs.  The tie of the outputs to vcm (1.3) was tried again on
+the way and failed again, since the ladder's vcm tap rose to 1.0 V during
+the supply ramp.
+
+1.15 Time step at fast_hot
+--------------------------
+
+The whole sign-off after 1.14 lost one convert run: at fast_hot and
+-0.2807617 V the transient stopped at 2.298 us, on the falling edge of
+clk1, with a time step of 1e-21 s at vrefp.  The deck still printed a code
+from reads past the end of the run.  The same run failed identically with
+gear of order two, 50 iterations a step, gmin of 1e-11 and without KLU, and
+passed with a truncation tolerance of 5 in place of 7, a voltage tolerance
+of 10 uV, an absolute current tolerance of 10 pA or a charge tolerance of
+1e-16 C, each with code 227 (3 LSB).  The deck now sets ``trtol=5``, the
+one that tightens accuracy.  The whole sign-off took 142.4 CPU minutes with
+it and 141.6 without.  The deck also checks where the transient stopped
+and prints no figure when the run was cut short.

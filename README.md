@@ -39,11 +39,36 @@ decoupling.
 
 The table below gives each row of the specification with the figure of the
 last whole sign-off run (`signoff run signoff/chordcycle.toml`, recorded in
-the design review, section 3). Every figure comes from the schematic, with
-junction areas and estimated wire loads. None comes from an extracted
-layout or from the model, which do not exist yet.
+the design review, section 3), which ended `SIGNOFF OPEN`. Every figure
+comes from the schematic, with junction areas and estimated wire loads.
+None comes from an extracted layout or from the model, which do not exist
+yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Worst case | Status |
+|---|---|---|---|---|
+| Amplifier DC differential gain | at least 70 dB | 72.9 dB | fast_hot, 105 C | met |
+| Amplifier DC differential gain, stretch | at least 78 dB | 72.9 dB | fast_hot, 105 C | missed, pending |
+| Differential-mode loop phase margin | at least 60 deg | 71.0 deg | fast_hot, -20 C | met |
+| Common-mode loop phase margin, worse loop | at least 50 deg | 65.2 deg | slow_cold, -20 C | met |
+| Residue error 60 ns after a full-scale step | at most 0.5 mV | 0.116 mV | slow_cold, -20 C | met |
+| Output common-mode error 5 us after the supply ramp | at most 10 mV | 8.7 mV | fast_hot, 105 C | met |
+| Sixteen DC inputs, typical corner | at most 4 LSB | 3 LSB | typ, -0.4682617 V | met |
+| Sixteen DC inputs, every corner, with the controller | at most 4 LSB | 5 LSB, bench phases | fast_hot, -0.4682617 and +0.4692383 V | pending, controller not built |
+| Supply power while converting | at most 2.0 mW | 0.493 mW | typ | met |
+| SNDR on the model, with mismatch | at least 56 dB | none | | pending, model not built |
+| SNDR on the model, stretch | at least 59 dB | none | | pending, model not built |
+| Input-referred noise on the model | at most 300 uV | none | | pending, model not built |
+| Model against transistor codes | at most 2 LSB | none | | pending, model not built |
+| Controller bench mismatches | 0 | none | | pending, controller not built |
+| Controller outputs unknown after reset | 0 | none | | pending, controller not built |
+| Controller setup slack, routed | at least 0 ns | none | | pending, flow not built |
+| Controller hold slack, routed | at least 0 ns | none | | pending, flow not built |
+| Controller detailed-route violations | 0 | none | | pending, flow not built |
+
+The amplifier rows run at all three corners, each at -20 C and 105 C. The
+converter without the controller stays within 1 LSB at slow_cold and
+within 3 LSB at typical, but at fast_hot the error grows with the input to
+5 LSB at either end of the range, a gain error near 1 %.
 
 ## 3. Use
 
