@@ -76,8 +76,9 @@ schematic that covers it.  Runs named "sign-off" are the whole
      - serious
      - rst presets the CMFB loops, convert starts at 0.4 us, a budget of
        200 CPU minutes checked against a timed run.
-     - convert at typ, vin_diff = 0.1567383 V: 123 s on one thread (``signoff sim``, alone on the machine).  The whole
-       CI run: RESULT_CI.
+     - convert at typ, vin_diff = 0.1567383 V: 123 s on one thread
+       (``signoff sim``, alone on the machine).  The whole CI run: 21 min
+       4 s of wall time and 161 CPU minutes.
    * - R7
      - Holding the switched-capacitor nodes at fixed voltages put devices
        in triode in the AC bench.
@@ -182,7 +183,9 @@ schematic of this release on ngspice 45 with the IHP SG13G2 kit in
        ideal codes of -103 and 1126, so the target reads the codes.
    * - CI
      - ``bash .ci/run`` on a clean clone
-     - RESULT_CI
+     - ``SIGNOFF OPEN`` and 28 Python tests passed, with an empty HOME.
+       21 min 4 s of wall time and 161 CPU minutes, within the budget of
+       200.
 
 The mismatch run, the extracted amplifier, the model and the controller
 are not built, so no run here covers them.
