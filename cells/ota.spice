@@ -61,8 +61,8 @@ XCFBN fb_n_top    fb_n_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sen
 * ------------------------------------------------------------------------------
 * Set A charges to (vcm, vbn_sink) in phase1 and joins the sense capacitors in
 * phase2; set B does the reverse, so the loop is refreshed every half period.
-* Refresh capacitors equal to the sense capacitors halve a balance error
-* every half period.
+* Each refresh removes only a few percent of a balance error, since the
+* sink gates hang about 3 pF on the sense node, so preset sets the balance.
 XSO01N oa_p_top    phase1   vcm         vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 200 fF in 100 ns
 XSO01P oa_p_top    phase1_b vcm         vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mobility ratio
 XSO02N oa_p_bot    phase1   vbn_sink    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
