@@ -57,6 +57,7 @@ Rc17   0    hold       100
 Rc18   0    preset     100
 Rc19   0    strobe     100
 Rc20   0    select     100
+Rc21   0    equalize   100
 Vph1   ph1_src 0 dc 0       pulse(0 {vddd} 4n 0.5n 0.5n 96n 200n)
 Vph2   ph2_src 0 dc {vddd}  pulse({vddd} 0 2n 0.5n 0.5n 100n 200n)
 Rph1   ph1_src phase1 100
@@ -68,7 +69,7 @@ Rph2   ph2_src phase2 100
 XS inp inn vrefp vrefn vcm thp thn vw_ref iref vbn_sink vbn_casc vbp_casc vbp_load
 + a_track a_topvcm a_sample a_feedback a_amplify a_dacp a_dacn a_dacz
 + b_topvcm b_sample b_feedback b_amplify b_dacp b_dacn b_dacz
-+ tie hold preset strobe select phase1 phase2 hi lo
++ tie hold equalize preset strobe select phase1 phase2 hi lo
 + amp_inp amp_inn amp_outp amp_outn outp outn sense_out gate_out sense_first gate_first
 + vdd vddd 0 stage
 

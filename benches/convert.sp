@@ -73,7 +73,7 @@ XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 
 .control
 set num_threads=1
-save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
+save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) v(xdut.a_topvcm) v(xdut.b_topvcm) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
 tran 1n 2.43u
 
 * A transient cut short by a time-step failure prints no figure, since the
@@ -89,13 +89,17 @@ end
 * ------------------------------------------------------------------------------
 let high_sum = 0
 let low_sum  = 0
+let decision = 0*unitvec(11)
 let i = 1
 while i <= 10
   let read_time = start_value + (10 + i)*half_value + 20e-9
   meas tran hi_level find v(hi) at=$&read_time
   meas tran lo_level find v(lo) at=$&read_time
-  let high_sum = high_sum + (hi_level gt 0.5*v(vddd)[0]) * 2^(10 - i)
-  let low_sum  = low_sum  + (lo_level gt 0.5*v(vddd)[0]) * 2^(10 - i)
+  let high_bit = hi_level gt 0.5*v(vddd)[0]
+  let low_bit  = lo_level gt 0.5*v(vddd)[0]
+  let high_sum = high_sum + high_bit * 2^(10 - i)
+  let low_sum  = low_sum  + low_bit * 2^(10 - i)
+  let decision[i] = high_bit + low_bit - 1
   unlet hi_level lo_level
   let i = i + 1
 end
@@ -103,6 +107,53 @@ let code           = floor((high_sum + low_sum + 1)/2)
 let lsb            = 1/1024
 let ideal_code     = floor((vin_diff_value + 0.5)/lsb)
 let code_error_lsb = abs(code - ideal_code)
+
+* ------------------------------------------------------------------------------
+* Residue error at each sampling instant
+* ------------------------------------------------------------------------------
+* Residue k leaves the amplifier in half period 10 + k and is taken by the
+* other bank when its top plates open: bank B after odd residues, bank A
+* after even ones.  Each is compared with 2 r(k-1) - d(k) Vref built from
+* the residue that was itself sampled, and r(0) is the source's input, so an
+* error in sampling the input counts against the first residue.
+* The residue is read where the top-plate control has fallen to 90 % of
+* vddd, about where the NMOS half of the gate stops conducting with the
+* plates at vcm.  The output then rings by about 1 mV with the edge's own
+* feedthrough, which the sampled charge does not carry: read at the 50 %
+* point, that ringing alone gave 1.1 mV of apparent error at typ.
+let residue      = v(xdut.outp) - v(xdut.outn)
+let reference    = v(refp_src)[0] - v(refn_src)[0]
+let switch_level = 0.9*v(vddd)[0]
+let sampled      = 0*unitvec(10)
+let sampled[0]   = vin_diff_value
+let k = 1
+while k <= 9
+  let search_from = start_value + (10 + k)*half_value + 50e-9
+  let sample_time = -1
+  if k % 2 eq 1
+    meas tran sample_time when v(xdut.b_topvcm)=$&switch_level fall=1 td=$&search_from
+  else
+    meas tran sample_time when v(xdut.a_topvcm)=$&switch_level fall=1 td=$&search_from
+  end
+  if sample_time lt search_from
+    echo convert: no top-plate opening after $&search_from s, so no figure is printed
+    quit
+  end
+  meas tran sampled_value find residue at=$&sample_time
+  let sampled[k] = sampled_value
+  unlet sample_time sampled_value
+  let k = k + 1
+end
+let residue_error = 0
+let k = 1
+while k <= 9
+  let error = abs(sampled[k] - (2*sampled[k - 1] - decision[k]*reference))
+  if error gt residue_error
+    let residue_error = error
+  end
+  let k = k + 1
+end
+let residue_error_mv = 1000*residue_error
 
 * ------------------------------------------------------------------------------
 * Summing-node step over each strobe, residues 1 to 9
@@ -135,6 +186,6 @@ let to_time   = start_value + 20*half_value
 meas tran power_w avg delivered from=$&from_time to=$&to_time
 let power_mw = 1000*power_w
 
-print code ideal_code code_error_lsb power_mw summing_step_mv
+print code ideal_code code_error_lsb power_mw summing_step_mv residue_error_mv
 .endc
 .end

@@ -1,23 +1,32 @@
-settle : full-scale residue step of the stage
+settle : full-scale residue step of the converter
 * ==============================================================================
 * settle.sp : residue settling after a full-scale step
 * ==============================================================================
-* The bench drives the stage's switch controls itself.  After preset and
-* hold, bank A samples -0.1175 V at 1.2 us and amplifies it to -0.235 V,
-* which bank B samples and amplifies to -0.47 V, held for 400 ns.
-* Meanwhile bank A tracks +0.235 V, and its amplify phase at 1702 ns steps
-* the output to +0.47 V, held for 400 ns.  The error at 60 ns is read
-* against the end of that hold.
+* The whole converter runs from its own phases block.  The input of
+* +0.485 V gives d = +1 and a first residue of +0.47 V, the largest step
+* that the amplifier makes, from its reset state at the end of h10.  The
+* clocks stretch h11 by 400 ns, so the residue settles fully before bank B
+* takes it, and then run on as usual.  The error is read against the end of
+* that hold at two instants of h11: 60 ns after bank A closes the loop, and
+* the instant at which bank B's top plates would open in a normal half
+* period, taken from the clk2 edge of h13 to the opening that follows it.
 
 .include $ROOT/cells/stage.spice
+.include $ROOT/cells/chordcycle.spice
 
 * A 1 Tohm shunt on every node, the models' internal nodes too, lets the
 * operating point converge at -20 C, where the nodes between series
 * switches that are all off are otherwise singular.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
-.param step_start = 1702n
-.csparam step_start_value = {step_start}
+.param vin_cm     = 0.6
+.param vin_step   = 0.485
+.param h11        = 1100n
+.param stretch    = 400n
+.param stop       = 1.82u
+.csparam h11_value     = {h11}
+.csparam stretch_value = {stretch}
+.csparam stop_value    = {stop}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -31,81 +40,95 @@ Rrefn  refn_src  vrefn 20
 Iref   0         iref  10u
 Rirf   iref      0     10meg
 
-XLAD   vrefp vrefn vcm thp thn 0 ladder
-XBIAS  iref vbn_sink vbn_casc vbp_casc vbp_load vw_ref vcm vdd 0 bias
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+Vinp   inp_src   0 {vin_cm + vin_step/2}
+Vinn   inn_src   0 {vin_cm - vin_step/2}
+Rinp   inp_src   vinp 1k
+Rinn   inn_src   vinn 1k
 
 * ------------------------------------------------------------------------------
-* Input, -0.1175 V then +0.235 V
+* Clocks and controls
 * ------------------------------------------------------------------------------
-Vinp   inp_src   0 pwl(0 0.54125 1250n 0.54125 1250.5n 0.7175)
-Vinn   inn_src   0 pwl(0 0.65875 1250n 0.65875 1250.5n 0.4825)
-Rinp   inp_src   inp 1k
-Rinn   inn_src   inn 1k
+* clk2 stays high from the start of h11 to the end of the stretch, and the
+* two clk1 pulses inside it are gated off.  Both gates switch while the
+* clock that they act on is already in the state they hold.
+Vclk1u clk1_unit 0 pulse(0 1 2n   0.5n 0.5n 95.5n 200n)
+Vclk2u clk2_unit 0 pulse(0 1 102n 0.5n 0.5n 95.5n 200n)
+Vgate  clk1_gate 0 pwl(0 1 {h11+99n} 1 {h11+99.5n} 0 {h11+stretch+1n} 0 {h11+stretch+1.5n} 1)
+Vhold  clk2_hold 0 pwl(0 0 {h11+95n} 0 {h11+95.5n} 1 {h11+stretch+5n} 1 {h11+stretch+5.5n} 0)
+Bclk1  clk1_src  0 v = {vddd}*v(clk1_unit)*v(clk1_gate)
+Bclk2  clk2_src  0 v = {vddd}*max(v(clk2_unit), v(clk2_hold))
+Vrst   rst_src   0 pwl(0 {vddd} 250n {vddd} 250.5n 0)
+Vtrack trk_src   0 pwl(0 {vddd} {h11-150n} {vddd} {h11-149.5n} 0)
+Rclk1  clk1_src  clk1  100
+Rclk2  clk2_src  clk2  100
+Rrst   rst_src   rst   100
+Rtrack trk_src   track 100
 
 * ------------------------------------------------------------------------------
-* Switch controls, 0.5 ns edges through 100 ohm
+* Converter
 * ------------------------------------------------------------------------------
-.param h  = {vddd}
-.param t0 = 1.2u
-Vpre   s_pre  0 pwl(0 {h} 200n {h} 200.5n 0)
-Vhold  s_hold 0 pwl(0 {h} {t0-150n} {h} {t0-149.5n} 0)
-Vtie   s_tie  0 pwl(0 0 {t0-149.5n} 0 {t0-149n} {h} {t0} {h} {t0+0.5n} 0)
-Vatrk  s_atrk 0 pwl(0 {h} {t0} {h} {t0+0.5n} 0 {t0+102n} 0 {t0+102.5n} {h} {t0+500n} {h} {t0+500.5n} 0)
-Vatop  s_atop 0 pwl(0 {h} {t0-3n} {h} {t0-2.5n} 0 {t0+102n} 0 {t0+102.5n} {h} {t0+497n} {h} {t0+497.5n} 0)
-Vaamp  s_aamp 0 pwl(0 0 {t0+2n} 0 {t0+2.5n} {h} {t0+100n} {h} {t0+100.5n} 0 {t0+502n} 0 {t0+502.5n} {h} {t0+902n} {h} {t0+902.5n} 0)
-Vadz   s_adz  0 pwl(0 0 {t0+2n} 0 {t0+2.5n} {h} {t0+97n} {h} {t0+97.5n} 0 {t0+502n} 0 {t0+502.5n} {h} {t0+899n} {h} {t0+899.5n} 0)
-Vbtop  s_btop 0 pwl(0 {h} {t0+97n} {h} {t0+97.5n} 0 {t0+502n} 0 {t0+502.5n} {h} {t0+899n} {h} {t0+899.5n} 0)
-Vbsmp  s_bsmp 0 pwl(0 {h} {t0+100n} {h} {t0+100.5n} 0 {t0+502n} 0 {t0+502.5n} {h} {t0+902n} {h} {t0+902.5n} 0)
-Vbfb   s_bfb  0 pwl(0 {h} {t0+100n} {h} {t0+100.5n} 0 {t0+102n} 0 {t0+102.5n} {h} {t0+500n} {h} {t0+500.5n} 0 {t0+502n} 0 {t0+502.5n} {h} {t0+902n} {h} {t0+902.5n} 0)
-Vbamp  s_bamp 0 pwl(0 0 {t0+102n} 0 {t0+102.5n} {h} {t0+500n} {h} {t0+500.5n} 0)
-Vbdz   s_bdz  0 pwl(0 0 {t0+102n} 0 {t0+102.5n} {h} {t0+497n} {h} {t0+497.5n} 0)
-Vph1   s_ph1  0 pulse(0 {h} 2n   0.5n 0.5n 95.5n 200n)
-Vph2   s_ph2  0 pulse(0 {h} 102n 0.5n 0.5n 95.5n 200n)
-Rs01   s_pre  preset     100
-Rs02   s_hold hold       100
-Rs03   s_tie  tie        100
-Rs04   s_atrk a_track    100
-Rs05   s_atop a_topvcm   100
-Rs06   s_aamp a_amplify  100
-Rs07   s_aamp a_feedback 100
-Rs08   s_adz  a_dacz     100
-Rs09   s_btop b_topvcm   100
-Rs10   s_bsmp b_sample   100
-Rs11   s_bfb  b_feedback 100
-Rs12   s_bamp b_amplify  100
-Rs13   s_bdz  b_dacz     100
-Rs14   s_ph1  phase1     100
-Rs15   s_ph2  phase2     100
-Rs16   0      a_sample   100
-Rs17   0      a_dacp     100
-Rs18   0      a_dacn     100
-Rs19   0      b_dacp     100
-Rs20   0      b_dacn     100
-Rs21   0      strobe     100
-Rs22   0      select     100
-
-* ------------------------------------------------------------------------------
-* Stage, every break pair joined
-* ------------------------------------------------------------------------------
-XS inp inn vrefp vrefn vcm thp thn vw_ref iref vbn_sink vbn_casc vbp_casc vbp_load
-+ a_track a_topvcm a_sample a_feedback a_amplify a_dacp a_dacn a_dacz
-+ b_topvcm b_sample b_feedback b_amplify b_dacp b_dacn b_dacz
-+ tie hold preset strobe select phase1 phase2 hi lo
-+ amp_inp amp_inn outp outn outp outn gate_out gate_out gate_first gate_first
-+ vdd vddd 0 stage
+XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 
 .control
 set num_threads=1
-save v(outp) v(outn)
-tran 0.1n 2.1u
-let residue     = v(outp) - v(outn)
-let at_60ns     = step_start_value + 60e-9
-let at_hold_end = step_start_value + 395e-9
-let before_step = step_start_value - 5e-9
-meas tran residue_before find residue at=$&before_step
+save v(xdut.outp) v(xdut.outn) v(clk2) v(xdut.a_amplify) v(xdut.b_topvcm) v(vddd)
+tran 0.5n $&stop_value
+
+let stop_time = time[length(time) - 1]
+if stop_time lt stop_value - 1e-12
+  echo settle: the transient stopped at $&stop_time s, so no figure is printed
+  quit
+end
+
+* ------------------------------------------------------------------------------
+* Instants
+* ------------------------------------------------------------------------------
+* Each instant starts at -1, so a measure that finds no edge is caught.
+let switch_level = 0.5*v(vddd)[0]
+let from_h11 = h11_value - 10e-9
+let from_h13 = h11_value + stretch_value + 190e-9
+let clock_h11 = -1
+let clock_h13 = -1
+let open_h13  = -1
+let loop_h11  = -1
+let end_h11   = -1
+meas tran clock_h11 when v(clk2)=$&switch_level rise=1 td=$&from_h11
+meas tran clock_h13 when v(clk2)=$&switch_level rise=1 td=$&from_h13
+meas tran open_h13  when v(xdut.b_topvcm)=$&switch_level fall=1 td=$&clock_h13
+meas tran loop_h11  when v(xdut.a_amplify)=$&switch_level rise=1 td=$&from_h11
+meas tran end_h11   when v(clk2)=$&switch_level fall=1 td=$&clock_h11
+if clock_h11 lt from_h11 or clock_h13 lt from_h13 or open_h13 lt clock_h13 or loop_h11 lt from_h11 or end_h11 lt clock_h11
+  echo settle: a clock or switch edge is missing, so no figure is printed
+  quit
+end
+let sample_delay = open_h13 - clock_h13
+let at_sample    = clock_h11 + sample_delay
+let at_60ns      = loop_h11 + 60e-9
+let at_reset     = loop_h11 - 5e-9
+let at_final     = end_h11 - 5e-9
+
+* ------------------------------------------------------------------------------
+* Errors against the end of the hold
+* ------------------------------------------------------------------------------
+let residue = v(xdut.outp) - v(xdut.outn)
+meas tran residue_reset  find residue at=$&at_reset
 meas tran residue_60ns   find residue at=$&at_60ns
-meas tran residue_final  find residue at=$&at_hold_end
-let error_mv = 1000*abs(residue_60ns - residue_final)
-print residue_before residue_final error_mv
+meas tran residue_sample find residue at=$&at_sample
+meas tran residue_final  find residue at=$&at_final
+if abs(residue_final - 0.47) gt 0.05
+  echo settle: the held residue is not the +0.47 V of d = +1, so no figure is printed
+  quit
+end
+let error_60ns_mv   = 1000*abs(residue_60ns - residue_final)
+let sample_error_mv = 1000*abs(residue_sample - residue_final)
+let error_mv = error_60ns_mv
+if sample_error_mv gt error_mv
+  let error_mv = sample_error_mv
+end
+let sample_delay_ns = 1e9*(at_sample - loop_h11)
+print residue_reset residue_final sample_delay_ns error_60ns_mv sample_error_mv error_mv
 .endc
 .end

@@ -127,6 +127,11 @@ def comparator_allowance(redundancy, amplifier_offset):
     return redundancy - 2 * amplifier_offset
 
 
+def residue_error_allowance(settling_error, gain_error, reference):
+    """Largest error of one residue, the settling error plus the finite-gain error of a residue at Vref."""
+    return settling_error + gain_error * reference
+
+
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
@@ -350,6 +355,10 @@ def budget(inputs):
     corner, settling = worst(inputs["settling_error"])
     table["settling"] = Row("settling", input_referred_residue_error(settling, residues) / lsb, "LSB",
                             f"{settling * 1e3:g} mV at each residue, halved per residue{at(corner)}")
+
+    # One residue against 2 r - d Vref, the limit of the converter's residue error row
+    table["residue_error"] = Row("residue error allowance", residue_error_allowance(settling, gain_error, reference),
+                                 "V", f"settling plus 1/(A beta) of Vref at one residue{at(corner)}", shown="uV")
 
     # Comparator offset
     corner, amplifier_offset = worst(inputs["amplifier_offset"])

@@ -13,11 +13,11 @@ XBIAS   iref vbn_sink vbn_casc vbp_casc vbp_load vw_ref vcm vdd vss bias
 XPHASES clk1 clk2 track rst hi lo
 + a_track a_topvcm a_sample a_feedback a_amplify a_dacp a_dacn a_dacz
 + b_topvcm b_sample b_feedback b_amplify b_dacp b_dacn b_dacz
-+ tie hold preset strobe select phase1 phase2 vddd vss phases
++ tie hold equalize preset strobe select phase1 phase2 vddd vss phases
 XSTAGE  vinp vinn vrefp vrefn vcm thp thn vw_ref iref vbn_sink vbn_casc vbp_casc vbp_load
 + a_track a_topvcm a_sample a_feedback a_amplify a_dacp a_dacn a_dacz
 + b_topvcm b_sample b_feedback b_amplify b_dacp b_dacn b_dacz
-+ tie hold preset strobe select phase1 phase2 hi lo
++ tie hold equalize preset strobe select phase1 phase2 hi lo
 + amp_inp amp_inn outp outn outp outn gate_out gate_out gate_first gate_first
 + vdd vddd vss stage
 

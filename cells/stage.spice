@@ -9,7 +9,7 @@
 .subckt stage inp inn vrefp vrefn vcm thp thn vw_ref vbn vbn_sink vbn_casc vbp_casc vbp_load
 + a_track a_topvcm a_sample a_feedback a_amplify a_dacp a_dacn a_dacz
 + b_topvcm b_sample b_feedback b_amplify b_dacp b_dacn b_dacz
-+ tie hold preset strobe select phase1 phase2 hi lo
++ tie hold equalize preset strobe select phase1 phase2 hi lo
 + amp_inp amp_inn amp_outp amp_outn outp outn sense_out gate_out sense_first gate_first
 + vdd vddd vss
 
@@ -29,12 +29,15 @@ XBB vcm vcm outp outn amp_inn amp_inp vrefp vrefn vcm
 + vss     b_topvcm b_sample b_feedback b_amplify b_dacp b_dacn b_dacz vddd vss bank
 
 * ------------------------------------------------------------------------------
-* Amplifier reset and hold
+* Amplifier reset, hold and equalizer
 * ------------------------------------------------------------------------------
-XR1 outp    amp_inn tie  vddd vss tgate
-XR2 outn    amp_inp tie  vddd vss tgate
-XH1 amp_inp vcm     hold vddd vss tgate
-XH2 amp_inn vcm     hold vddd vss tgate
+* The equalizer clears the differential charge on the amplifier inputs in
+* the gap between the main phases, where no bank closes the loop.
+XR1 outp    amp_inn tie      vddd vss tgate
+XR2 outn    amp_inp tie      vddd vss tgate
+XH1 amp_inp vcm     hold     vddd vss tgate
+XH2 amp_inn vcm     hold     vddd vss tgate
+XE1 amp_inp amp_inn equalize vddd vss tgate
 
 * ------------------------------------------------------------------------------
 * Comparator selector

@@ -12,7 +12,8 @@ from budget import budget
 from budget.error_budget import (capacitor_mismatch, comparator_allowance, comparator_redundancy,
                                  finite_gain_error, input_referred_residue_error, kelvin,
                                  kt_over_c_noise, later_residue_noise, lsb_size, noise_allowance,
-                                 quantization_noise, ratio_mismatch, sine_rms, sndr_db)
+                                 quantization_noise, ratio_mismatch, residue_error_allowance, sine_rms,
+                                 sndr_db)
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = CASES / "budget_nominal.toml"
@@ -58,6 +59,7 @@ def test_static_errors():
     assert input_referred_residue_error(gain_error * 0.5, 9) / LSB == pytest.approx(0.359, rel=0.01)
     assert ratio_sigma == pytest.approx(7.75e-4, rel=0.001)
     assert comparator_allowance(comparator_redundancy(0.5), 10e-3) == pytest.approx(0.105)
+    assert residue_error_allowance(0.5e-3, gain_error, 0.5) == pytest.approx(0.852e-3, rel=0.001)
 
 
 def test_nominal_file():
@@ -69,6 +71,7 @@ def test_nominal_file():
     assert table["finite_gain"].value == pytest.approx(0.36, abs=0.01)
     assert table["capacitor_ratio"].value == pytest.approx(0.40, abs=0.01)
     assert table["comparator_offset"].value == pytest.approx(45e-3)
+    assert table["residue_error"].value == pytest.approx(0.852e-3, rel=0.001)
 
 
 # ------------------------------------------------------------------------------
