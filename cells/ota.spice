@@ -174,27 +174,4 @@ XI2P  phase2_b phase2 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p
 XI3N  preset_b preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ ten preset gates
 XI3P  preset_b preset vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balanced edges
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XW01 tail        vss cparasitic c=5f
-XW02 s1p         vss cparasitic c=5f
-XW03 s1n         vss cparasitic c=5f
-XW04 x1p         vss cparasitic c=10f
-XW05 x1n         vss cparasitic c=10f
-XW06 d5p         vss cparasitic c=5f
-XW07 d5n         vss cparasitic c=5f
-XW08 outp        vss cparasitic c=15f
-XW09 outn        vss cparasitic c=15f
-XW10 sense_out   vss cparasitic c=5f
-XW11 gate_out    vss cparasitic c=10f
-XW12 sense_first vss cparasitic c=5f
-XW13 gate_first  vss cparasitic c=10f
-XW14 phase1_b    vss cparasitic c=10f
-XW15 phase2_b    vss cparasitic c=10f
-XW16 preset_b    vss cparasitic c=3f
-XW17 out_tap_p   vss cparasitic c=3f
-XW18 out_tap_n   vss cparasitic c=3f
-XW19 first_tap_p vss cparasitic c=3f
-XW20 first_tap_n vss cparasitic c=3f
 .ends ota
