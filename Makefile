@@ -4,13 +4,15 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_INPUTS := -0.4682617,-0.2182617,0.0317383,0.2817383,0.4692383
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test signoff pytest demo ron overrange budget clean
+.PHONY: all test layout layout-plot signoff pytest demo ron overrange budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -18,7 +20,7 @@ export PDK      := ihp-sg13g2
 
 all: test
 
-test: signoff pytest
+test: layout signoff pytest
 
 # Every configuration is run whole.  The command's last line is its verdict.
 signoff:
@@ -30,6 +32,19 @@ signoff:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# The amplifier is drawn afresh each time, then the latch-up and wide-metal
+# rules are measured on it.
+layout:
+	$(KLAYOUT) -zz -r layout/ota.py
+	$(PYTHON) layout/rules.py build/gds/ota.gds ota
+
+layout-plot: layout
+	$(KLAYOUT) -zz -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Main job and longer runs, outside CI
