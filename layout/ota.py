@@ -183,7 +183,10 @@ LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (
          "nwell": (31, 0), "m3_pin": (30, 2), "m4_pin": (50, 2), "m3_text": (30, 25),
          "m4_text": (50, 25)}
 WIRE      = 0.26    # Metal2 to Metal4 wires
-PITCH     = 0.50    # track and trunk pitch
+PITCH     = 0.50    # track pitch in the crowded channels
+SPREAD    = 1.00    # track pitch where a row has at most SPREAD_NETS nets
+SPREAD_NETS = 8
+TRUNK     = 1.00    # trunk pitch, wide against coupling over their length
 VIA       = 0.19
 CONT      = 0.16
 UNIT_GAP  = 0.80    # gate tap to the next unit's active
@@ -314,10 +317,11 @@ for number, (kind, words) in enumerate(ROWS):
 
     # Channel above the row
     nets = sorted({net for row, net, _, _ in terminals if row == number})
+    pitch = SPREAD if len(nets) <= SPREAD_NETS else PITCH
     channel_low = y + height + 0.5 + 0.6
-    channel = {net: channel_low + index * PITCH for index, net in enumerate(nets)}
+    channel = {net: channel_low + index * pitch for index, net in enumerate(nets)}
     rows[-1] = rows[-1] + (channel,)
-    y = channel_low + len(nets) * PITCH + ROW_GAP + TIE_BELOW + 1.0
+    y = channel_low + len(nets) * pitch + ROW_GAP + TIE_BELOW + 1.0
 
 for name, (size, *_) in DEVICE.items():
     kind, w, l, ng, unit = SIZE[size]
@@ -354,8 +358,8 @@ for number, (kind, words) in enumerate(ROWS):
     height = max(sides)
     nets = sorted({net for name in names for net in CAPACITOR[name][1:]})
     channel_low = y
-    channel = {net: channel_low + index * PITCH for index, net in enumerate(nets)}
-    base = channel_low + len(nets) * PITCH + 0.5 + 3.6
+    channel = {net: channel_low + index * SPREAD for index, net in enumerate(nets)}
+    base = channel_low + len(nets) * SPREAD + 0.5 + 3.6
     x = -total / 2
     for index, name in enumerate(names):
         size, top_net, bottom_net = CAPACITOR[name]
@@ -424,10 +428,10 @@ for net in sorted(channels_of):
     middle = sum(sum(spans[(row, net)]) for row in channels_of[net])
     if middle < 0:
         trunk_x[net] = next_left
-        next_left -= PITCH
+        next_left -= TRUNK
     else:
         trunk_x[net] = next_right
-        next_right += PITCH
+        next_right += TRUNK
 
 for (row, net), (low, high) in spans.items():
     track = rows[row][5][net]
