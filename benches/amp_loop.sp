@@ -12,6 +12,11 @@ amp_loop : residue amplifier loops in the amplify state
 
 .include $ROOT/cells/stage.spice
 
+* The clocked transient with the extracted amplifier stopped at fast_hot and
+* -20 C with a time step of 1e-21 s at vrefn, as convert once did at vrefp.
+* The tighter truncation tolerance of 5 passes there too.
+.option trtol=5
+
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
@@ -89,17 +94,15 @@ Itf    0          gate_first dc 0 ac 0
 * DC fixtures
 * ------------------------------------------------------------------------------
 * The fixtures are clamped to the supplies, which rules out a second DC
-* solution with the first-stage outputs above vdd and the loads off.
-* fixture_mode is 1 for the operating point and AC and at the start of the
-* clocked transient.  From 1 ns on it is 0, and each CMFB fixture source
-* repeats its own node, so no current flows.
-Vmode  fixture_mode      0 dc 1 pwl(0 1 1n 1 1.5n 0)
+* solution with the first-stage outputs above vdd and the loads off.  The
+* extracted amplifier still found a third one at fast_hot, with the
+* first-stage outputs near 0.6 V and the outputs near vdd, so the nodesets
+* start the solution at the stage's own operating point.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xs.xota.x1p)={vdd-0.45} v(xs.xota.x1n)={vdd-0.45}
 Vcapo  correction_out    0 dc 0
 Vcapf  correction_first  0 dc 0
-Bfo    fix_out    0 v = v(fixture_mode)*min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm) + v(correction_out), 0), v(vdd))
-+                     + (1 - v(fixture_mode))*v(sense_out)
-Bff    fix_first  0 v = v(fixture_mode)*min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref) + v(correction_first), 0), v(vdd))
-+                     + (1 - v(fixture_mode))*v(sense_first)
+Bfo    fix_out    0 v = min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm) + v(correction_out), 0), v(vdd))
+Bff    fix_first  0 v = min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref) + v(correction_first), 0), v(vdd))
 Lfp    outp       amp_inn     1g
 Lfn    outn       amp_inp     1g
 Lfo    fix_out    sense_out   1g
@@ -110,12 +113,14 @@ set num_threads=1
 
 * clocked transient for the sense-capacitor voltages
 * ngspice's transient stops at its first steps with 1 GH inductors, so they
-* drop to 1 H here.  The CMFB fixtures then repeat their own nodes, and the
-* DM ones see only the few millivolts between output and input common mode.
-alter lfp = 1
-alter lfn = 1
-alter lfo = 1
-alter lff = 1
+* drop to 1 kH here.  Over 2 us a 1 kH fixture with 20 mV across it moves
+* under 0.1 fC onto a sense node, about 0.01 mV.  Switching the fixtures to
+* repeat their own nodes stopped the extracted amplifier's transient with a
+* time step of 1e-21 s.
+alter lfp = 1k
+alter lfn = 1k
+alter lfo = 1k
+alter lff = 1k
 tran 0.5n 2u
 let last = length(time) - 1
 let correction_out_v   = v(sense_out)[last] - (v(outp)[last] + v(outn)[last])/2 - v(vbn_sink)[last] + v(vcm)[last]
