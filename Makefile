@@ -4,13 +4,17 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 DEMO_INPUTS := -0.4682617,-0.2182617,0.0317383,0.2817383,0.4692383
+
+MISMATCH_INPUTS  := -0.4682617,0.0317383,0.4692383
+MISMATCH_SAMPLES ?= 3
+JOBS             ?= 2
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all test signoff pytest demo ron overrange budget clean
+.PHONY: all test signoff pytest demo ron overrange mismatch crossings budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -47,6 +51,26 @@ overrange:
 	grep -q "vin_diff=-0.6:.* code=0," build/overrange.log
 	grep -q "vin_diff=0.6:.* code=1023," build/overrange.log
 	@echo "over-range inputs give codes 0 and 1023"
+
+# The untrimmed offset and gain error of the converter with mismatch, from
+# the codes of a few inputs at a few seeds.  The command also runs each
+# input without mismatch and judges the typical rows, and model_agreement
+# has no figure until the model exists, so its status is not the verdict.
+# The measurement fails when any run gave no code.
+mismatch:
+	mkdir -p build
+	-$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ -j $(JOBS) --out build/mismatch \
+	    --samples $(MISMATCH_SAMPLES) --at vin_diff=$(MISMATCH_INPUTS) | tee build/mismatch.log
+	$(PYTHON) scripts/converter_errors.py build/mismatch/spec/convert \
+	    --inputs=$(MISMATCH_INPUTS) --samples $(MISMATCH_SAMPLES) > build/mismatch_errors.txt; \
+	    status=$$?; cat build/mismatch_errors.txt; exit $$status
+
+# Each block's bench at the crossings of process, supply, temperature and
+# passives.  Its own configuration stays out of CONFIGS, so CI never runs it.
+crossings:
+	mkdir -p build
+	{ $(SIGNOFF) run signoff/crossings.toml -j $(JOBS); echo $$? > build/crossings.status; } | tee build/crossings.log
+	@exit $$(cat build/crossings.status)
 
 ron: doc/plots/ron.png
 
