@@ -8,8 +8,9 @@ stage_gain : stage gain from the capacitor ratio
 * difference of the two sampled inputs, so the amplifier's offset and the
 * signal-independent charge injection drop out.  Each amplify phase lasts
 * 200 ns, twice the converter's, so the residues are read settled.
-* Both amplify phases start on a phase2 edge and both reads fall in phase1,
-* as bank A always amplifies in the same clock phase in the converter.
+* The amplify phases start 400 ns apart, so both reads fall in the same
+* CMFB phase, as bank A always amplifies in the same clock phase in the
+* converter.
 
 .include $ROOT/cells/stage.spice
 
