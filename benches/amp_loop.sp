@@ -180,6 +180,15 @@ while dm_pm_deg <= -180
 end
 set dm_pm_deg = $&dm_pm_deg
 set dm_crossover_hz = $&dm_crossover_hz
+
+* non-dominant pole pair against the crossover
+* Above the dominant pole the loop gain has -90 degrees, and a pole pair
+* adds another 90 degrees exactly at its natural frequency, whatever its
+* damping.  So the pair's frequency is read where the loop phase reaches
+* -180 degrees.
+meas ac dm_pair_hz when dm_t_phase=-180 cross=1
+let pole_ratio = dm_pair_hz/dm_crossover_hz
+set pole_ratio = $&pole_ratio
 alter itp acmag = 0
 alter itn acmag = 0
 
@@ -253,6 +262,7 @@ end
 echo "dm_gain_db = $dm_gain_db"
 echo "dm_pm_deg = $dm_pm_deg"
 echo "dm_crossover_hz = $dm_crossover_hz"
+echo "pole_ratio = $pole_ratio"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_out_pm_deg = $cm_out_pm_deg"
 echo "cm_first_pm_deg = $cm_first_pm_deg"

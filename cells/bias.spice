@@ -2,7 +2,7 @@
 * bias.spice : mirror tree and replica references for the amplifier
 * ==============================================================================
 * iref enters the reference diode, whose gate line vbn feeds the tail and
-* the mirrors below.  vbn_sink is a diode of the output sinks' own length,
+* the mirrors below.  vbn_sink drives a replica of the output sinks and is
 * the preset and CMFB reference of their gate line.  Each cascode gate line is a
 * diode at its cascode's current density plus 10 uA across an rppd resistor,
 * so the device under the cascode keeps one IR drop of Vds at every corner.
@@ -13,11 +13,10 @@
 * and the gate voltage that the stage needs into the common mode one to
 * one.  So the load reference is drawn by a tail unit held at the tail's
 * own Vds under a pair replica, and the sink diode is fed by a replica of
-* the output PMOS through a follower that holds its drain near the output
-* common mode, so that both CMFB biases see the stage's own currents.
-* The follower's Vgs still varies over the corners, and the sink replica is
-* made 2.5 % narrow, which centres the output common mode between slow_cold
-* at -20 C and fast_hot at 105 C.
+* the output PMOS.  A small amplifier holds that replica's drain at vcm
+* through a follower, so both CMFB biases see the stage's own currents at
+* every corner.  The sink replica is made 5 % narrow, since the first-stage
+* loop leaves the output PMOS gates a few millivolts below vw_ref.
 
 .subckt bias vbn vbn_sink vbn_casc vbp_casc vbp_load vw_ref vcm vdd vss
 
@@ -49,15 +48,26 @@ XMRS  replica_tail vbn     vss vss sg13_lv_nmos w=8u   l=1u    ng=2 as=2.72p ad=
 * ------------------------------------------------------------------------------
 * Output sink reference
 * ------------------------------------------------------------------------------
-XMPS  sink_drain  vw_ref     vdd        vdd sg13_lv_pmos w=9u l=0.25u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ second-stage replica current
-XMSK  sink_drain  vbn_sink   vss        vss sg13_lv_nmos w=7.8u l=2u  ng=2 as=2.65p ad=1.48p ps=17.0u pd=8.56u  $ sink over ten, 2.5 % narrow
-XMSF  vdd         sink_drain vbn_sink   vss sg13_lv_nmos w=80u l=4u   ng=8 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ long, low Vgs, drain near 0.6 V
-XMS4  vbn_sink    vbn        vss        vss sg13_lv_nmos w=4u l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit, follower bias
+XMPS  sink_drain    vw_ref        vdd          vdd sg13_lv_pmos w=10u l=0.35u ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u  $ output PMOS over ten
+XMSK  sink_drain    vbn_sink      vss          vss sg13_lv_nmos w=7.6u l=2u   ng=2 as=2.58p ad=1.44p ps=16.6u  pd=8.36u   $ sink over ten, 5 % narrow
+XMSF  vdd           follower_gate vbn_sink     vss sg13_lv_nmos w=80u l=4u    ng=8 as=16.4p ad=15.2p ps=96.2u  pd=87.6u   $ long, low Vgs
+XMS4  vbn_sink      vbn           vss          vss sg13_lv_nmos w=4u  l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u   $ unit, follower bias
+
+* ------------------------------------------------------------------------------
+* Replica drain amplifier
+* ------------------------------------------------------------------------------
+XMET  error_tail    vbn           vss          vss sg13_lv_nmos w=1u  l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ quarter unit, slow loop
+XMEP  error_diode   sink_drain    error_tail   vss sg13_lv_nmos w=4u  l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u   $ replica drain side
+XMEN  follower_gate vcm           error_tail   vss sg13_lv_nmos w=4u  l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u   $ matched
+XMEL  error_diode   error_diode   vdd          vdd sg13_lv_pmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ mirror load
+XMEM  follower_gate error_diode   vdd          vdd sg13_lv_pmos w=2u  l=1u    ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ matched
+XRZ   follower_gate miller_mid    vss          rppd         w=0.5u l=19.6u                                           $ 10 kohm, near 1/gm of the sink
+XCM   miller_mid    sink_drain    cap_cmim     w=25.8u l=25.8u                                                         $ 1 pF, loop crossover near 7 MHz
 
 * ------------------------------------------------------------------------------
 * Second-stage replica
 * ------------------------------------------------------------------------------
-XMRP  vw_ref      vw_ref   vdd vdd sg13_lv_pmos w=9u  l=0.25u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u  $ output PMOS over ten
+XMRP  vw_ref      vw_ref   vdd vdd sg13_lv_pmos w=10u l=0.35u ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u $ output PMOS over ten
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -73,4 +83,8 @@ XW8   replica_tail vss cparasitic c=3f
 XW9   vbn_sink    vss cparasitic c=10f
 XW10  load_tail   vss cparasitic c=3f
 XW11  sink_drain  vss cparasitic c=3f
+XW12  follower_gate vss cparasitic c=3f
+XW13  error_diode vss cparasitic c=3f
+XW14  error_tail  vss cparasitic c=3f
+XW15  miller_mid  vss cparasitic c=3f
 .ends bias

@@ -29,8 +29,11 @@ XM7N  d5n  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p
 * ------------------------------------------------------------------------------
 * Second stage and compensation
 * ------------------------------------------------------------------------------
-XM6P  outp x1p        vdd  vdd sg13_lv_pmos w=90u l=0.25u ng=18 as=18.6p ad=17.1p ps=107.5u pd=96.8u  $ 100 uA, Vsg low for cascode headroom
-XM6N  outn x1n        vdd  vdd sg13_lv_pmos w=90u l=0.25u ng=18 as=18.6p ad=17.1p ps=107.5u pd=96.8u  $ matched
+* A 40 um by 3 um sink halves its gds and adds 2.5 dB of gain, but its lower
+* gm/Id leaves the output CMFB too weak to pull the outputs back after
+* preset, and startup latched at typical and 105 C.  The sinks stay wide.
+XM6P  outp x1p        vdd  vdd sg13_lv_pmos w=100u l=0.35u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ 100 uA, Vsg low for headroom, 0.35 um for gds
+XM6N  outn x1n        vdd  vdd sg13_lv_pmos w=100u l=0.35u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ matched
 XM8P  outp gate_out   vss  vss sg13_lv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ 100 uA, long for second-stage gain
 XM8N  outn gate_out   vss  vss sg13_lv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ ten sink-diode units
 XCCP  s1p  outp       cap_cmim w=22.1u l=22.1u                                                    $ 0.8 pF, 80 MHz GBW
