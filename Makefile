@@ -59,6 +59,7 @@ layout-plot: layout
 # so the target reads the codes and fails only when a conversion gave none.
 demo:
 	@mkdir -p build
+	@$(MAKE) --no-print-directory -s layout > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@echo "converting $(DEMO_INPUTS) V at the typical corner"
 	@$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=$(DEMO_INPUTS) > build/demo.log 2>&1 || true
 	@sed -n 's/^convert typ vin_diff=\([^:]*\):.* code=\([0-9]*\), ideal_code=\([0-9-]*\),.*/\1 \2 \3/p' build/demo.log > build/demo.codes
@@ -70,7 +71,7 @@ demo:
 # Both rows judge against an ideal code beyond the range, so the command's
 # own status fails here.  The target reads the codes themselves, and a run
 # that prints no code fails it.
-overrange:
+overrange: layout
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=-0.6,0.6 | tee build/overrange.log
 	grep -q "vin_diff=-0.6:.* code=0," build/overrange.log
@@ -82,7 +83,7 @@ overrange:
 # input without mismatch and judges the typical rows, and model_agreement
 # has no figure until the model exists, so its status is not the verdict.
 # The measurement fails when any run gave no code.
-mismatch:
+mismatch: layout
 	mkdir -p build
 	-$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ -j $(JOBS) --out build/mismatch \
 	    --samples $(MISMATCH_SAMPLES) --at vin_diff=$(MISMATCH_INPUTS) | tee build/mismatch.log
@@ -92,7 +93,7 @@ mismatch:
 
 # Each block's bench at the crossings of process, supply, temperature and
 # passives.  Its own configuration stays out of CONFIGS, so CI never runs it.
-crossings:
+crossings: layout
 	mkdir -p build
 	{ $(SIGNOFF) run signoff/crossings.toml -j $(JOBS); echo $$? > build/crossings.status; } | tee build/crossings.log
 	@exit $$(cat build/crossings.status)

@@ -228,3 +228,131 @@ of 10 uV, an absolute current tolerance of 10 pA or a charge tolerance of
 one that tightens accuracy.  The whole sign-off took 142.4 CPU minutes with
 it and 141.6 without.  The deck also checks where the transient stopped
 and prints no figure when the run was cut short.
+
+2. Failures met closing the corners
+===================================
+
+Each failure below was seen while the corners were closed and the amplifier
+was drawn.  Runs on the schematic and on the extracted amplifier are named
+as such.
+
+2.1 Residues sampled while the DAC switches opened
+--------------------------------------------------
+
+dc_codes gave 5 LSB at fast_hot for -0.4682617 and +0.4692383 V.  A copy of
+convert that printed each residue showed the residues sampled from the
+amplifier 7 to 11 mV from 2r - d Vref at fast_hot and 1 to 6.5 mV at typ,
+and 18 to 24 mV of differential error on the summing node 1 ns after the
+clock fell whenever d was +1 or -1.  The amplifying bank's DAC selects fell
+with its early phase, the same edge at which the sampling bank's top plates
+opened, so the next bank sampled the kick of the opening DAC switches.
+Each bank now loads hi and lo into two registers of its own as its amplify
+phase starts, and its DAC switches open with the main phase, about 3 ns
+after the sampling bank's top plates.  A decision that changes at the
+strobe still never reaches a bank that closes the loop (design review R2).
+convert at typ and -0.4682617 V then gave a summing-node step of 0.33 mV
+in place of 13.3 mV and a code 1 LSB from ideal in place of 3, and at
+fast_hot codes within 1 LSB at both ends of the range.
+
+2.2 Charge left on the amplifier inputs between phases
+------------------------------------------------------
+
+After 2.1 the residues sampled from the amplifier still carried up to 1.9 mV
+of error at typ, read on the settled output, and a fit over the nine
+residues gave them a gain of 1.995 against 2.  The first residue, sampled
+from the input, was within 0.25 mV.  In the gap between the main phases no
+bank closes the loop.  The floating amplifier inputs took up 2.4 mV of
+differential charge as the amplifying bank's top-plate switch opened and
+drifted to 6 mV while the open-loop outputs swung, and the next bank carried
+that charge on the inputs' own capacitance into its residue.  An equalizer
+switch now shorts the two amplifier inputs while neither main phase is
+high, and each bank closes its loop only once its main phase and a delayed
+copy of it are both high, so the equalizer is open first.  The errors read
+on the settled output fell to 0.33 mV at most.
+
+2.3 Residues read during the top-plate edge
+-------------------------------------------
+
+The first residue_error_mv read each residue where the sampling bank's
+top-plate control crossed half of vddd.  The output already rang there by
+about 1 mV with the feedthrough of the edge itself, which the recursion
+showed the sampled charge does not carry, and the figure was 1.1 mV at typ.
+convert now reads where the control has fallen to 90 % of vddd, about where
+the NMOS half of the gate stops conducting with the plates at vcm, and
+takes the first residue's input from the source.  The figure at typ became
+0.64 to 0.73 mV at the two ends of the range.
+
+2.4 amp_loop on the extracted amplifier
+---------------------------------------
+
+With the extracted amplifier, amp_loop stopped at fast_hot with a time step
+of 1e-21 s at vrefp at 1.5 ns, where the CMFB fixtures switched from their
+target to repeating their own nodes.  Keeping the fixtures at their target
+with 1 kH inductors through the clocked transient removed that stop, since
+1 kH with 20 mV across it moves about 0.01 mV onto a sense node in 2 us.
+The operating point then found a third solution, with the first-stage
+outputs near 0.6 V and the outputs near vdd, which nodesets at the stage's
+own operating point avoid.  A stop at 901 ns with the same time step at
+vrefn went away with trtol=5, as in 1.15.
+
+2.5 Tolerance of the operating point in convert
+-----------------------------------------------
+
+At the project's relative tolerance of 1e-4 the whole converter found no
+operating point, neither by gmin or source stepping nor by the transient
+operating point, with a singular matrix at an internal node of a comparator
+resistor.  convert keeps 1e-3, at which the transient operating point
+converges.  The comparison of the two tolerances in the design review
+therefore starts both runs from zero with uic.
+
+2.6 Gain at 105 C
+-----------------
+
+The review of the first cut asked for more margin over the 70 dB row than
+the 72.9 dB at fast_hot and 105 C, aiming at the 78 dB of the stretch row.
+Each attempt below was run on amp_loop at every corner and both
+temperatures, on the schematic.
+
+1. The second-stage PMOS at 100 um by 0.35 um and the sinks at 40 um by
+   3 um gave 75.6 dB at worst, with 66.0 to 69.6 degrees of differential
+   phase margin.  startup then latched at typ and 105 C (2.7).
+2. The PMOS at 120 um by 0.5 um gave 76.3 dB at worst, but the larger gate
+   load on the first-stage outputs cost 8 degrees, 57.8 degrees at
+   fast_hot and -20 C against the 60-degree row.
+3. The PMOS at 80 um by 0.35 um with the sinks at 80 um by 2 um and a
+   longer NMOS cascode gave 72.2 dB at slow_cold and 105 C, and brought the
+   first-stage common mode at slow_cold and -20 C to 0.551 V.
+
+The design keeps the PMOS at 100 um by 0.35 um and the sinks at 80 um by
+2 um, which gives 73.6 dB at slow_cold and 105 C.  The halo NMOS devices
+hold gm/gds near 12 to 18 whatever their length at 105 C, the telescopic
+stack at slow_cold and 105 C has 3 mV of Vds above saturation on the input
+pair, and at fast_hot and 105 C the PMOS cascode has 0.14 V of Vsd against
+about 0.19 V, so the remaining gain would have to come from the sinks.
+The stretch row stays missed.  The first-stage common mode at slow_cold and
+-20 C stays at 0.563 V, and amp_loop prints the ratio of the second-stage
+pole pair to the crossover instead, 4.2 at slow_cold.
+
+2.7 Start-up latch with long sinks
+----------------------------------
+
+With the 40 um by 3 um sinks of 2.6, startup gave 12.3 mV at typ and 105 C.
+A saved run showed the output common mode falling to about 0 V after
+preset and then cycling between the rails with a period of about 1.6 us,
+passing near 0.6 V at the 6 us read by chance.  The long sinks run at a
+gm/Id of 6.4 /V against 9.8 /V, so the output CMFB could not cut their
+current fast enough once the reset tie closed near 0.36 V, and the input
+common mode followed the outputs down and starved the tail.  60 um by 3 um
+also latched for about 3 us.  The sinks stay 80 um by 2 um.
+
+2.8 Spread of the sink reference
+--------------------------------
+
+The follower of 1.13 left the sink replica's drain between 0.49 and 0.77 V
+over the corners against an output common mode of 0.6 V.  A five-device
+amplifier with Miller compensation now drives the follower so that the
+replica drain sits at vcm, 0.58 to 0.61 V at every corner.  A fixed offset
+of 4 to 6 mV remained, because the first-stage loop leaves the output PMOS
+gates about 3 mV below vw_ref, and a sink replica 5 % narrow removes it.
+startup on the schematic then gave at most 2.9 mV at every corner and both
+temperatures, against 8.7 mV before.
