@@ -149,30 +149,69 @@ PROBED = ["x1p", "x1n"]
 # Placement, bottom row first
 # ------------------------------------------------------------------------------
 # Each word places the next unit of a device.  Rows read left to right and
-# each is mirrored about the axis with p and n exchanged.
+# each is mirrored about the axis with p and n exchanged.  Units right of the
+# axis are drawn mirrored, so both halves match to the wire.  The switch rows
+# sit between the amplifier's PMOS rows and the sinks, and the CMFB
+# capacitors above the sinks, which keeps the loops' sense and gate lines
+# short.  The Miller capacitors lie under the tail, beside s1p and s1n.
 ROWS = [
-    ("nmos", "M8P M8N M8P M8N M8P M8N M8P M8N M8P M8N"),
-    ("nmos", "M8N M8P M8N M8P M8N M8P M8N M8P M8N M8P"),
+    ("cmim", "CCP CCN"),
     ("nmos", "MT"),
     ("nmos", "DL M1P M1N M1N M1P DL"),
     ("nmos", "DL M1N M1P M1P M1N DL"),
     ("nmos", "M3P M3N M3P M3N M3P M3N"),
-    ("nmos", "SO12N SO11N SO10N SO09N SO04N SO03N SO02N SO01N ST1N SP1N SP5N "
-             "SP2N ST2N SO05N SO06N SO07N SO08N SO13N SO14N SO15N SO16N"),
-    ("nmos", "SF12N SF11N SF10N SF09N SF04N SF03N SF02N SF01N ST3N SP3N I1N I3N SP6N "
-             "I2N SP4N ST4N SF05N SF06N SF07N SF08N SF13N SF14N SF15N SF16N"),
-    ("pmos", "SO12P SO11P SO10P SO09P SO04P SO03P SO02P SO01P ST1P SP1P SP5P "
-             "SP2P ST2P SO05P SO06P SO07P SO08P SO13P SO14P SO15P SO16P"),
-    ("pmos", "SF12P SF11P SF10P SF09P SF04P SF03P SF02P SF01P ST3P SP3P I1P I3P SP6P "
-             "I2P SP4P ST4P SF05P SF06P SF07P SF08P SF13P SF14P SF15P SF16P"),
     ("pmos", "M5P M5N M5P M5N M5P M5N"),
     ("pmos", "M7P M7N M7P M7N M7P M7N"),
     ("pmos", "M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N"),
-    ("cmim", "CCP CCN"),
+    ("pmos", "SO12P SO11P SO10P SO09P SO04P SO03P SO02P SO01P ST1P SP1P SP5P "
+             "I3P SP2P ST2P SO05P SO06P SO07P SO08P SO13P SO14P SO15P SO16P"),
+    ("pmos", "SF12P SF11P SF10P SF09P SF04P SF03P SF02P SF01P ST3P SP3P I1P SP6P "
+             "I2P SP4P ST4P SF05P SF06P SF07P SF08P SF13P SF14P SF15P SF16P"),
+    ("nmos", "SF12N SF11N SF10N SF09N SF04N SF03N SF02N SF01N ST3N SP3N I1N SP6N "
+             "I2N SP4N ST4N SF05N SF06N SF07N SF08N SF13N SF14N SF15N SF16N"),
+    ("nmos", "SO12N SO11N SO10N SO09N SO04N SO03N SO02N SO01N ST1N SP1N SP5N "
+             "I3N SP2N ST2N SO05N SO06N SO07N SO08N SO13N SO14N SO15N SO16N"),
+    ("nmos", "M8P M8N M8P M8N M8P M8N M8P M8N M8P M8N"),
+    ("nmos", "M8N M8P M8N M8P M8N M8P M8N M8P M8N M8P"),
     ("cmim", "COAP CSOP CSON COAN"),
     ("cmim", "COBP CSFP CSFN COBN"),
     ("cmim", "CFBP CFAP CFAN CFBN"),
 ]
+
+# ------------------------------------------------------------------------------
+# Net classes
+# ------------------------------------------------------------------------------
+# A channel stacks its tracks by class from the row upwards: signal nets,
+# quiet bias nets, the row's rail, then the clocks, so the rail shields every
+# signal track from the clocks and the next row's tie covers them above.
+# The clocks reach their rows through trunks on the axis, never past the
+# edge trunks of the signal nets.
+CLOCKS = ["phase1", "phase1_b", "preset", "preset_b", "phase2", "phase2_b"]
+QUIET = {"vcm", "vw_ref", "vbn", "vbn_sink", "vbn_casc", "vbp_casc", "vbp_load", "tail"}
+RAILS = {"vss", "vdd"}
+PARTNER = {"outp": "outn", "x1p": "x1n", "s1p": "s1n", "d5p": "d5n", "inp": "inn"}
+PARTNER.update({n: p for p, n in list(PARTNER.items())})
+
+
+def rank(net):
+    return 3 if net in CLOCKS else 2 if net in RAILS else 1 if net in QUIET else 0
+
+
+def partner(net):
+    """The mirror image of a p or n net, or None for a net both sides share."""
+    if net in PARTNER:
+        return PARTNER[net]
+    for p_form, n_form in (("_p_", "_n_"), ("_n_", "_p_")):
+        if p_form in net:
+            return net.replace(p_form, n_form)
+    if net.endswith("_p") or net.endswith("_n"):
+        return net[:-1] + ("n" if net.endswith("_p") else "p")
+    return None
+
+
+def is_p(net):
+    return net in ("outp", "x1p", "s1p", "d5p", "inp") or "_p_" in net or net.endswith("_p")
+
 
 # ------------------------------------------------------------------------------
 # Layers and drawing rules, um
@@ -193,6 +232,9 @@ UNIT_GAP  = 0.80    # gate tap to the next unit's active
 TAP_X     = 0.45    # gate tap centre beyond the active
 ROW_GAP   = 1.0     # channel edge to the next row's tie
 TIE_BELOW = 1.2     # tie top below the row's active
+TIE_END   = 1.5     # tie beyond the row's outer units
+CAP_GAP   = 3.0     # between capacitors of a row
+CAP_CLEAR = 3.0     # capacitor top to the next row's tie
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -206,6 +248,7 @@ def grid(value):
 
 
 def box(name, x1, y1, x2, y2):
+    x1, x2 = min(x1, x2), max(x1, x2)
     top.shapes(layer[name]).insert(pya.DBox(grid(x1), grid(y1), grid(x2), grid(y2)))
 
 
@@ -213,11 +256,12 @@ def square(name, x, y, size):
     box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def pcell(name, params, x, y):
+def pcell(name, params, x, y, mirrored=False):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise SystemExit(f"PCell {name} is missing: is KLAYOUT_PATH the kit's?")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(grid(x), grid(y))))
+    placement = pya.DTrans(pya.DTrans.M90 if mirrored else pya.DTrans.R0, pya.DVector(grid(x), grid(y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), placement))
     return cell
 
 
@@ -230,7 +274,7 @@ def microns(value):
 # ------------------------------------------------------------------------------
 # A unit is one PCell instance.  Its strips alternate source, drain, source
 # from the left.  Its fingers meet in a poly bar above the active, which
-# ends in the gate tap on its right.
+# ends in the gate tap on its right, or on its left when mirrored.
 
 def unit_cell(size):
     kind, w, l, ng, unit = SIZE[size]
@@ -251,115 +295,100 @@ def unit_geometry(size):
 terminals = []   # (row, net, x, y) on Metal1, where a Metal2 riser starts
 
 
-def draw_unit(row, device, x, y):
-    size, drain, gate, source = DEVICE.get(device) or DUMMY[device]
-    kind, w, l, ng, unit = SIZE[size]
-    width, height, strips = unit_geometry(size)
-    pcell(kind, {"w": microns(w / ng * unit), "l": microns(l), "ng": str(unit)}, x, y)
-    for index, strip in enumerate(strips):
-        net = source if index % 2 == 0 else drain
-        box("m1", x + strip - 0.145, y + height - 0.345, x + strip + 0.145, y + height - 0.055)
-        terminals.append((row, net, x + strip, y + height - 0.2))
-
-    # Gate bar, one contact above each finger and one on the tap
-    tap = x + width + TAP_X
-    bar_low, bar_high = y + height + 0.14, y + height + 0.50
-    first = x + (strips[0] + strips[1]) / 2
-    box("poly", min(x + 0.34, first - 0.15), bar_low, tap + 0.18, bar_high)
-    box("m1", first - 0.13, bar_low + 0.07, tap + 0.145, bar_high - 0.07)
-    contact_y = (bar_low + bar_high) / 2
-    for finger in range(unit):
-        square("cont", x + (strips[finger] + strips[finger + 1]) / 2, contact_y, CONT)
-    square("cont", tap, contact_y, CONT)
-    terminals.append((row, gate, tap, contact_y))
-    return tap + UNIT_GAP - x
+def size_of(device):
+    return (DEVICE.get(device) or DUMMY[device])[0]
 
 
 def unit_width(device):
-    size = (DEVICE.get(device) or DUMMY[device])[0]
-    return unit_geometry(size)[0] + TAP_X + UNIT_GAP
+    """The unit's slot: active, gate tap and the gap to the next unit."""
+    return unit_geometry(size_of(device))[0] + TAP_X + UNIT_GAP
 
 
-# ------------------------------------------------------------------------------
-# Rows of transistors
-# ------------------------------------------------------------------------------
-
-placed = {}
-rows = []        # (kind, bottom, top of devices, left, right)
-y = 0.0
-
-for number, (kind, words) in enumerate(ROWS):
-    if kind == "cmim":
-        continue
-    names = words.split()
-    widths = [unit_width(name) for name in names]
-    total = sum(widths) - UNIT_GAP
-    left = -total / 2
-    height = max(unit_geometry((DEVICE.get(name) or DUMMY[name])[0])[1] for name in names)
-
-    # Tie strip under the row, joined to its rail through the channel
-    tie_top = y - TIE_BELOW
-    tie_left, tie_right = left - 2.0, left + total + 1.0
-    if kind == "nmos":
-        pcell("ptap1", {"w": microns(tie_right - tie_left), "l": "0.78u"}, tie_left, tie_top - 0.78)
-        rail, tie_mid = "vss", tie_top - 0.39
-    else:
-        pcell("ntap1", {"w": microns(tie_right - tie_left), "l": "1u"}, tie_left, tie_top - 1.0)
-        rail, tie_mid = "vdd", tie_top - 0.5
-    terminals.append((number, rail, tie_left + 0.8, tie_mid))
-
-    x = left
-    for name, width in zip(names, widths):
-        placed[name] = placed.get(name, 0) + 1
-        draw_unit(number, name, x, y)
-        x += width
-    rows.append((kind, y, y + height + 0.5, tie_left, tie_right))
-
-    # Channel above the row
-    nets = sorted({net for row, net, _, _ in terminals if row == number})
-    pitch = SPREAD if len(nets) <= SPREAD_NETS else PITCH
-    channel_low = y + height + 0.5 + 0.6
-    channel = {net: channel_low + index * pitch for index, net in enumerate(nets)}
-    rows[-1] = rows[-1] + (channel,)
-    y = channel_low + len(nets) * pitch + ROW_GAP + TIE_BELOW + 1.0
-
-for name, (size, *_) in DEVICE.items():
+def draw_unit(row, device, x, y, mirrored):
+    size, drain, gate, source = DEVICE.get(device) or DUMMY[device]
     kind, w, l, ng, unit = SIZE[size]
-    if placed.get(name, 0) * unit != ng:
-        raise SystemExit(f"{name} has {placed.get(name, 0)} units placed, needs {ng // unit}")
+    width, height, strips = unit_geometry(size)
+    slot = width + TAP_X + UNIT_GAP
+
+    def at(u):
+        return x + slot - u if mirrored else x + u
+
+    pcell(kind, {"w": microns(w / ng * unit), "l": microns(l), "ng": str(unit)}, at(0), y, mirrored)
+    for index, strip in enumerate(strips):
+        net = source if index % 2 == 0 else drain
+        box("m1", at(strip - 0.145), y + height - 0.345, at(strip + 0.145), y + height - 0.055)
+        terminals.append((row, net, at(strip), y + height - 0.2))
+
+    # Gate bar, one contact above each finger and one on the tap
+    tap = width + TAP_X
+    bar_low, bar_high = y + height + 0.14, y + height + 0.50
+    first = (strips[0] + strips[1]) / 2
+    box("poly", at(min(0.34, first - 0.15)), bar_low, at(tap + 0.18), bar_high)
+    box("m1", at(first - 0.13), bar_low + 0.07, at(tap + 0.145), bar_high - 0.07)
+    contact_y = (bar_low + bar_high) / 2
+    for finger in range(unit):
+        square("cont", at((strips[finger] + strips[finger + 1]) / 2), contact_y, CONT)
+    square("cont", at(tap), contact_y, CONT)
+    terminals.append((row, gate, at(tap), contact_y))
+
 
 # ------------------------------------------------------------------------------
-# Wells
+# Channels
 # ------------------------------------------------------------------------------
-# One NWell holds every PMOS row and its channel.
+# A p net and its n image share one track height when they stay on their own
+# sides of the axis, so the two halves of a channel are mirror images.
 
-pmos_rows = [row for row in rows if row[0] == "pmos"]
-well_low = pmos_rows[0][1] - TIE_BELOW - 1.0 - 0.6
-well_high = pmos_rows[-1][2] + 0.6
-well_left = min(row[3] for row in pmos_rows) - 0.6
-well_right = max(row[4] for row in pmos_rows) + 0.6
-box("nwell", well_left, well_low, well_right, well_high)
+def channel_slots(places):
+    """Tracks from the row up, each a net or a mirrored p and n pair."""
+    slots, taken = [], set()
+    for net in sorted(places, key=lambda net: (rank(net), partner(net) if not is_p(net) and partner(net) else net)):
+        if net in taken:
+            continue
+        other = partner(net)
+        if other in places and other not in taken:
+            left, right = (net, other) if is_p(net) else (other, net)
+            if max(places[left]) < -0.3 and min(places[right]) > 0.3:
+                slots.append((left, right))
+                taken.update(slots[-1])
+                continue
+        slots.append((net,))
+        taken.add(net)
+    return slots
+
+
+def places_of(points, number):
+    places = {}
+    for row, net, x, _ in points:
+        if row == number:
+            places.setdefault(net, []).append(x)
+    return places
+
+
+def channel_tracks(slots, low):
+    pitch = SPREAD if len(slots) <= SPREAD_NETS else PITCH
+    channel = {net: low + index * pitch for index, slot in enumerate(slots) for net in slot}
+    return channel, low + len(slots) * pitch
+
 
 # ------------------------------------------------------------------------------
-# Capacitor rows
+# Rows
 # ------------------------------------------------------------------------------
 # Each capacitor's bottom plate leaves through a Metal5 tab on its lower
 # left, and its top plate through a TopMetal1 tab on its lower right, down to
-# a Metal5 pad under a TopVia1.  Both drop to the channel on Metal4.
+# a Metal5 pad under a TopVia1.  Both drop to the channel below on Metal4.
 
+placed = {}
+rows = []        # (kind, bottom, top of devices, left, right, channel)
 cap_stubs = []   # (row, net, x, y of the Metal4 riser's top)
-CAP_GAP = 3.0
-for number, (kind, words) in enumerate(ROWS):
-    if kind != "cmim":
-        continue
-    names = words.split()
+y = 0.0
+
+
+def draw_capacitors(number, names, y):
     sides = [SIZE[CAPACITOR[name][0]][1] for name in names]
     total = sum(sides) + CAP_GAP * (len(names) - 1)
     height = max(sides)
     nets = sorted({net for name in names for net in CAPACITOR[name][1:]})
-    channel_low = y
-    channel = {net: channel_low + index * SPREAD for index, net in enumerate(nets)}
-    base = channel_low + len(nets) * SPREAD + 0.5 + 3.6
+    base = y + len(nets) * SPREAD + 0.5 + 3.6
     x = -total / 2
     for index, name in enumerate(names):
         size, top_net, bottom_net = CAPACITOR[name]
@@ -381,8 +410,63 @@ for number, (kind, words) in enumerate(ROWS):
         square("v4", top_x, base - 2.45, VIA)
         cap_stubs.append((number, top_net, top_x, base - 2.45))
         x += side + CAP_GAP
-    rows.append((kind, base, base + height, -total / 2, total / 2, channel))
-    y = base + height + 2.0
+    slots = channel_slots(places_of(cap_stubs, number))
+    channel = {net: y + index * SPREAD for index, slot in enumerate(slots) for net in slot}
+    rows.append(("cmim", base, base + height, -total / 2, total / 2, channel))
+    return base + height + CAP_CLEAR
+
+
+for number, (kind, words) in enumerate(ROWS):
+    names = words.split()
+    if kind == "cmim":
+        y = draw_capacitors(number, names, y)
+        continue
+    widths = [unit_width(name) for name in names]
+    total = sum(widths)
+    left = -total / 2
+    height = max(unit_geometry(size_of(name))[1] for name in names)
+
+    # Tie strip under the row, joined to its rail through the channel at both ends
+    tie_top = y - TIE_BELOW
+    tie_left, tie_right = left - TIE_END, left + total + TIE_END
+    if kind == "nmos":
+        pcell("ptap1", {"w": microns(tie_right - tie_left), "l": "0.78u"}, tie_left, tie_top - 0.78)
+        rail, tie_mid = "vss", tie_top - 0.39
+    else:
+        pcell("ntap1", {"w": microns(tie_right - tie_left), "l": "1u"}, tie_left, tie_top - 1.0)
+        rail, tie_mid = "vdd", tie_top - 0.5
+    terminals.append((number, rail, tie_left + 0.8, tie_mid))
+    terminals.append((number, rail, tie_right - 0.8, tie_mid))
+
+    # Units right of the axis are mirrored; an odd row's middle unit is not
+    x = left
+    for index, (name, width) in enumerate(zip(names, widths)):
+        placed[name] = placed.get(name, 0) + 1
+        draw_unit(number, name, x, y, index >= len(names) / 2)
+        x += width
+
+    # Channel above the row
+    channel, channel_high = channel_tracks(channel_slots(places_of(terminals, number)),
+                                           y + height + 0.5 + 0.6)
+    rows.append((kind, y, y + height + 0.5, tie_left, tie_right, channel))
+    y = channel_high + ROW_GAP + TIE_BELOW + 1.0
+
+for name, (size, *_) in DEVICE.items():
+    kind, w, l, ng, unit = SIZE[size]
+    if placed.get(name, 0) * unit != ng:
+        raise SystemExit(f"{name} has {placed.get(name, 0)} units placed, needs {ng // unit}")
+
+# ------------------------------------------------------------------------------
+# Wells
+# ------------------------------------------------------------------------------
+# One NWell holds every PMOS row and its channel.
+
+pmos_rows = [row for row in rows if row[0] == "pmos"]
+well_low = pmos_rows[0][1] - TIE_BELOW - 1.0 - 0.6
+well_high = pmos_rows[-1][2] + 0.6
+well_left = min(row[3] for row in pmos_rows) - 0.6
+well_right = max(row[4] for row in pmos_rows) + 0.6
+box("nwell", well_left, well_low, well_right, well_high)
 
 # ------------------------------------------------------------------------------
 # Risers and tracks
@@ -412,49 +496,70 @@ for row, net, x, y0 in cap_stubs:
 # ------------------------------------------------------------------------------
 # Trunks
 # ------------------------------------------------------------------------------
-# A net in more than one channel gets a Metal4 trunk on the side where most
-# of its terminals lie.  Its tracks run out to the trunk.
+# A net in more than one channel, and every port, gets Metal4 trunks.  The
+# clocks run on the axis, one trunk each, crossing only the switch rows.  A
+# p net's trunk lies left and its n image's at the mirrored place on the
+# right.  A net both sides share takes a trunk on each side, so its tracks
+# pass both halves alike.  The loops' sense and gate lines lie innermost,
+# then the rails, which part them from the pairs.
 
 edge = max(max(abs(row[3]), abs(row[4])) for row in rows) + 2.0
 channels_of = {}
 for (row, net), (low, high) in spans.items():
     channels_of.setdefault(net, []).append(row)
 
-trunk_x = {}
-next_left, next_right = -edge, edge
-for net in sorted(channels_of):
-    if len(channels_of[net]) < 2 and net not in PORTS:
+trunk_x = {}     # net: [x of each trunk]
+for index, net in enumerate(CLOCKS):
+    if net in channels_of:
+        trunk_x[net] = [(index - (len(CLOCKS) - 1) / 2) * TRUNK]
+
+needed = sorted(net for net in channels_of
+                if net not in CLOCKS and (len(channels_of[net]) > 1 or net in PORTS))
+next_slot = {-1: 0, 1: 0}
+def trunk_order(net):
+    """Shared signal nets innermost, then the rails as a shield, then pairs."""
+    group = 2 if partner(net) in needed else 0 if rank(net) == 0 else 1 if net in RAILS else 3
+    return (group, min(net, partner(net) or net), net)
+
+
+for net in sorted(needed, key=trunk_order):
+    if net in trunk_x:
         continue
-    middle = sum(sum(spans[(row, net)]) for row in channels_of[net])
-    if middle < 0:
-        trunk_x[net] = next_left
-        next_left -= TRUNK
+    other = partner(net)
+    if other in needed:
+        p_net, n_net = (net, other) if is_p(net) else (other, net)
+        slot = max(next_slot.values())
+        trunk_x[p_net] = [-edge - slot * TRUNK]
+        trunk_x[n_net] = [edge + slot * TRUNK]
+        next_slot = {-1: slot + 1, 1: slot + 1}
     else:
-        trunk_x[net] = next_right
-        next_right += TRUNK
+        slot = max(next_slot.values())
+        trunk_x[net] = [-edge - slot * TRUNK, edge + slot * TRUNK]
+        next_slot = {-1: slot + 1, 1: slot + 1}
 
 for (row, net), (low, high) in spans.items():
     track = rows[row][5][net]
-    if net in trunk_x:
-        low, high = min(low, trunk_x[net]), max(high, trunk_x[net])
-        square("v3", trunk_x[net], track, VIA)
+    for x in trunk_x.get(net, []):
+        low, high = min(low, x), max(high, x)
+        square("v3", x, track, VIA)
     middle = (low + high) / 2
     low, high = min(low, middle - 0.2), max(high, middle + 0.2)
     box("m3", low - VIA / 2 - 0.05, track - WIRE / 2, high + VIA / 2 + 0.05, track + WIRE / 2)
 
-for net, x in trunk_x.items():
+for net, places in trunk_x.items():
     tracks = [rows[row][5][net] for row in channels_of[net]]
     low, high = min(tracks), max(max(tracks), min(tracks) + 0.4)
-    box("m4", x - WIRE / 2, low - VIA / 2 - 0.05, x + WIRE / 2, high + VIA / 2 + 0.05)
+    for x in places:
+        box("m4", x - WIRE / 2, low - VIA / 2 - 0.05, x + WIRE / 2, high + VIA / 2 + 0.05)
 
 # ------------------------------------------------------------------------------
 # Labels
 # ------------------------------------------------------------------------------
-# Ports are labelled on their trunks.  The nets that benches probe carry a
-# text label on one of their tracks.
+# Ports are labelled on their first trunk.  The nets that benches probe carry
+# a text label on one of their tracks.
 
 for net in PORTS:
-    x = trunk_x[net]
+    x = trunk_x[net][0]
     tracks = [rows[row][5][net] for row in channels_of[net]]
     low = min(tracks)
     box("m4_pin", x - WIRE / 2, low - VIA / 2 - 0.05, x + WIRE / 2, low + VIA / 2 + 0.05)
