@@ -165,10 +165,10 @@ ROWS = [
     ("pmos", "M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N"),
     ("pmos", "SO12P SO11P SO10P SO09P SO04P SO03P SO02P SO01P ST1P SP1P SP5P "
              "I3P SP2P ST2P SO05P SO06P SO07P SO08P SO13P SO14P SO15P SO16P"),
-    ("pmos", "SF12P SF11P SF10P SF09P SF04P SF03P SF02P SF01P ST3P SP3P I1P SP6P "
-             "I2P SP4P ST4P SF05P SF06P SF07P SF08P SF13P SF14P SF15P SF16P"),
-    ("nmos", "SF12N SF11N SF10N SF09N SF04N SF03N SF02N SF01N ST3N SP3N I1N SP6N "
-             "I2N SP4N ST4N SF05N SF06N SF07N SF08N SF13N SF14N SF15N SF16N"),
+    ("pmos", "I1P SF12P SF11P SF10P SF09P SF04P SF03P SF02P SF01P ST3P SP3P SP6P "
+             "SP4P ST4P SF05P SF06P SF07P SF08P SF13P SF14P SF15P SF16P I2P"),
+    ("nmos", "I1N SF12N SF11N SF10N SF09N SF04N SF03N SF02N SF01N ST3N SP3N SP6N "
+             "SP4N ST4N SF05N SF06N SF07N SF08N SF13N SF14N SF15N SF16N I2N"),
     ("nmos", "SO12N SO11N SO10N SO09N SO04N SO03N SO02N SO01N ST1N SP1N SP5N "
              "I3N SP2N ST2N SO05N SO06N SO07N SO08N SO13N SO14N SO15N SO16N"),
     ("nmos", "M8P M8N M8P M8N M8P M8N M8P M8N M8P M8N"),
@@ -177,6 +177,10 @@ ROWS = [
     ("cmim", "COBP CSFP CSFN COBN"),
     ("cmim", "CFBP CFAP CFAN CFBN"),
 ]
+
+# The clock inverters at the switch rows' ends turn their gate taps
+# outwards, so a rail strip faces the switches.
+TURNED = {"I1N", "I1P", "I2N", "I2P"}
 
 # ------------------------------------------------------------------------------
 # Net classes
@@ -422,7 +426,8 @@ for number, (kind, words) in enumerate(ROWS):
         y = draw_capacitors(number, names, y)
         continue
     widths = [unit_width(name) for name in names]
-    total = sum(widths)
+    flips = [(index >= len(names) / 2) != (name in TURNED) for index, name in enumerate(names)]
+    total = sum(widths) + UNIT_GAP * sum(1 for index in range(1, len(names)) if flips[index - 1] and not flips[index])
     left = -total / 2
     height = max(unit_geometry(size_of(name))[1] for name in names)
 
@@ -440,9 +445,11 @@ for number, (kind, words) in enumerate(ROWS):
 
     # Units right of the axis are mirrored; an odd row's middle unit is not
     x = left
-    for index, (name, width) in enumerate(zip(names, widths)):
+    for index, (name, width, mirrored) in enumerate(zip(names, widths, flips)):
+        if index and flips[index - 1] and not mirrored:
+            x += UNIT_GAP
         placed[name] = placed.get(name, 0) + 1
-        draw_unit(number, name, x, y, index >= len(names) / 2)
+        draw_unit(number, name, x, y, mirrored)
         x += width
 
     # Channel above the row
@@ -497,45 +504,48 @@ for row, net, x, y0 in cap_stubs:
 # Trunks
 # ------------------------------------------------------------------------------
 # A net in more than one channel, and every port, gets Metal4 trunks.  The
-# clocks run on the axis, one trunk each, crossing only the switch rows.  A
-# p net's trunk lies left and its n image's at the mirrored place on the
-# right.  A net both sides share takes a trunk on each side, so its tracks
-# pass both halves alike.  The loops' sense and gate lines lie innermost,
-# then the rails, which part them from the pairs.
+# loops' sense and gate lines run up the axis, where no clock passes, and
+# join their rows the shortest way.  Every other trunk comes in a mirrored
+# pair: a p net's lies left and its n image's at the mirrored place on the
+# right, and a net both sides share takes both.  The clocks lie innermost,
+# beside the switch rows' ends, and the rails part them from the pairs.
 
-edge = max(max(abs(row[3]), abs(row[4])) for row in rows) + 2.0
+AXIS = {"gate_first": -1.5, "sense_first": -0.5, "gate_out": 0.5, "sense_out": 1.5}
+
 channels_of = {}
 for (row, net), (low, high) in spans.items():
     channels_of.setdefault(net, []).append(row)
 
-trunk_x = {}     # net: [x of each trunk]
-for index, net in enumerate(CLOCKS):
-    if net in channels_of:
-        trunk_x[net] = [(index - (len(CLOCKS) - 1) / 2) * TRUNK]
+switch_rows = {row for net in CLOCKS for row in channels_of.get(net, [])}
+clock_edge = max(max(abs(rows[row][3]), abs(rows[row][4])) for row in switch_rows) + 1.5
+edge = max(max(abs(row[3]), abs(row[4])) for row in rows) + 2.0
 
-needed = sorted(net for net in channels_of
-                if net not in CLOCKS and (len(channels_of[net]) > 1 or net in PORTS))
-next_slot = {-1: 0, 1: 0}
+trunk_x = {net: [x] for net, x in AXIS.items()}     # net: [x of each trunk]
+for index, net in enumerate(CLOCKS):
+    trunk_x[net] = [-clock_edge - index * TRUNK, clock_edge + index * TRUNK]
+edge = max(edge, clock_edge + len(CLOCKS) * TRUNK)
+
+
 def trunk_order(net):
-    """Shared signal nets innermost, then the rails as a shield, then pairs."""
-    group = 2 if partner(net) in needed else 0 if rank(net) == 0 else 1 if net in RAILS else 3
+    """Rails first as the clocks' shield, then pairs, then quiet nets."""
+    group = 0 if net in RAILS else 1 if partner(net) in channels_of else 2
     return (group, min(net, partner(net) or net), net)
 
 
+needed = [net for net in channels_of
+          if net not in trunk_x and (len(channels_of[net]) > 1 or net in PORTS)]
+slot = 0
 for net in sorted(needed, key=trunk_order):
     if net in trunk_x:
         continue
     other = partner(net)
     if other in needed:
         p_net, n_net = (net, other) if is_p(net) else (other, net)
-        slot = max(next_slot.values())
         trunk_x[p_net] = [-edge - slot * TRUNK]
         trunk_x[n_net] = [edge + slot * TRUNK]
-        next_slot = {-1: slot + 1, 1: slot + 1}
     else:
-        slot = max(next_slot.values())
         trunk_x[net] = [-edge - slot * TRUNK, edge + slot * TRUNK]
-        next_slot = {-1: slot + 1, 1: slot + 1}
+    slot += 1
 
 for (row, net), (low, high) in spans.items():
     track = rows[row][5][net]
