@@ -6,8 +6,8 @@
 # The p side lies left of the axis x = 0 and the n side mirrors it on the
 # right.  Each row of devices has a channel above it, where every net of the
 # row takes one Metal3 track.  Device terminals rise to their track on
-# Metal2, and a net that reaches more than one channel has a Metal4 trunk
-# beside the rows.
+# Metal2, and a net that reaches more than one channel has Metal4 trunks
+# beside the rows, or one on the axis for the CMFB sense and gate lines.
 
 import os
 
