@@ -185,11 +185,11 @@ TURNED = {"I1N", "I1P", "I2N", "I2P"}
 # ------------------------------------------------------------------------------
 # Net classes
 # ------------------------------------------------------------------------------
-# A channel stacks its tracks by class from the row upwards: signal nets,
-# quiet bias nets, the row's rail, then the clocks, so the rail shields every
-# signal track from the clocks and the next row's tie covers them above.
-# The clocks reach their rows through trunks on the axis, never past the
-# edge trunks of the signal nets.
+# A channel stacks its tracks by class from the row upwards: the clocks just
+# above the gate taps, the row's rail, the quiet bias nets, then the signal
+# nets.  Gate risers stay short and cross no signal track, and the rail
+# parts every signal track from the clocks.  The clocks reach their rows
+# through trunks at the switch rows' ends, never past the signal trunks.
 CLOCKS = ["phase1", "phase1_b", "preset", "preset_b", "phase2", "phase2_b"]
 QUIET = {"vcm", "vw_ref", "vbn", "vbn_sink", "vbn_casc", "vbp_casc", "vbp_load", "tail"}
 RAILS = {"vss", "vdd"}
@@ -198,7 +198,7 @@ PARTNER.update({n: p for p, n in list(PARTNER.items())})
 
 
 def rank(net):
-    return 3 if net in CLOCKS else 2 if net in RAILS else 1 if net in QUIET else 0
+    return 0 if net in CLOCKS else 1 if net in RAILS else 2 if net in QUIET else 3
 
 
 def partner(net):
@@ -234,6 +234,7 @@ VIA       = 0.19
 CONT      = 0.16
 UNIT_GAP  = 0.80    # gate tap to the next unit's active
 TAP_X     = 0.45    # gate tap centre beyond the active
+SWITCH_TAP_X = 1.0  # single-finger switches, against gate-to-plate coupling
 ROW_GAP   = 1.0     # channel edge to the next row's tie
 TIE_BELOW = 1.2     # tie top below the row's active
 TIE_END   = 1.5     # tie beyond the row's outer units
@@ -299,20 +300,25 @@ def unit_geometry(size):
 terminals = []   # (row, net, x, y) on Metal1, where a Metal2 riser starts
 
 
+def tap_x(size):
+    """Gate tap centre beyond the active, farther out on a lone switch finger."""
+    return SWITCH_TAP_X if SIZE[size][3] == 1 else TAP_X
+
+
 def size_of(device):
     return (DEVICE.get(device) or DUMMY[device])[0]
 
 
 def unit_width(device):
     """The unit's slot: active, gate tap and the gap to the next unit."""
-    return unit_geometry(size_of(device))[0] + TAP_X + UNIT_GAP
+    return unit_geometry(size_of(device))[0] + tap_x(size_of(device)) + UNIT_GAP
 
 
 def draw_unit(row, device, x, y, mirrored):
     size, drain, gate, source = DEVICE.get(device) or DUMMY[device]
     kind, w, l, ng, unit = SIZE[size]
     width, height, strips = unit_geometry(size)
-    slot = width + TAP_X + UNIT_GAP
+    slot = width + tap_x(size) + UNIT_GAP
 
     def at(u):
         return x + slot - u if mirrored else x + u
@@ -324,7 +330,7 @@ def draw_unit(row, device, x, y, mirrored):
         terminals.append((row, net, at(strip), y + height - 0.2))
 
     # Gate bar, one contact above each finger and one on the tap
-    tap = width + TAP_X
+    tap = width + tap_x(size)
     bar_low, bar_high = y + height + 0.14, y + height + 0.50
     first = (strips[0] + strips[1]) / 2
     box("poly", at(min(0.34, first - 0.15)), bar_low, at(tap + 0.18), bar_high)
