@@ -348,10 +348,16 @@ def draw_unit(row, device, x, y, mirrored):
 # A p net and its n image share one track height when they stay on their own
 # sides of the axis, so the two halves of a channel are mirror images.
 
+def track_key(net):
+    """Class first, then a pair under its p name."""
+    other = partner(net)
+    return (rank(net), other if other and not is_p(net) else net)
+
+
 def channel_slots(places):
     """Tracks from the row up, each a net or a mirrored p and n pair."""
     slots, taken = [], set()
-    for net in sorted(places, key=lambda net: (rank(net), partner(net) if not is_p(net) and partner(net) else net)):
+    for net in sorted(places, key=track_key):
         if net in taken:
             continue
         other = partner(net)
