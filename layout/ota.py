@@ -27,7 +27,7 @@ SIZE = {
     "cascode":     ("nmos", 15.0,  1.0,   3,  1),   # single fingers, interdigitated
     "load_casc":   ("pmos", 18.0,  0.3,   6,  2),   # pairs of fingers share a drain
     "load":        ("pmos", 30.0,  1.0,   6,  2),   # pairs of fingers share a drain
-    "driver":      ("pmos", 90.0,  0.25,  18, 2),   # pairs of fingers share a drain
+    "driver":      ("pmos", 100.0, 0.35,  20, 2),   # pairs of fingers share a drain
     "sink":        ("nmos", 80.0,  2.0,   20, 2),   # two rows of ten units
     "refresh_n":   ("nmos", 0.5,   0.13,  1,  1),   # CMFB refresh switch
     "refresh_p":   ("pmos", 1.0,   0.13,  1,  1),   # mobility ratio
@@ -162,7 +162,7 @@ ROWS = [
     ("nmos", "M3P M3N M3P M3N M3P M3N"),
     ("pmos", "M5P M5N M5P M5N M5P M5N"),
     ("pmos", "M7P M7N M7P M7N M7P M7N"),
-    ("pmos", "M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N"),
+    ("pmos", "M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N"),
     ("pmos", "SO12P SO11P SO10P SO09P SO04P SO03P SO02P SO01P ST1P SP1P SP5P "
              "I3P SP2P ST2P SO05P SO06P SO07P SO08P SO13P SO14P SO15P SO16P"),
     ("pmos", "I1P SF12P SF11P SF10P SF09P SF04P SF03P SF02P SF01P ST3P SP3P SP6P "
