@@ -6,16 +6,19 @@ amp_loop : residue amplifier loops in the amplify state
 * comparators as load.  1 GH inductors close the DM loop and hold each CMFB
 * node at DC only, so the operating point exists and the loops are open
 * above a few hertz.  Each CMFB fixture follows the live sensed common mode
-* plus the sense-capacitor voltage: first the ideal balance of the
-* switched-capacitor loop (bias less reference), then the correction that a
-* short clocked transient finds.
+* plus the ideal balance of the switched-capacitor loop (bias less
+* reference).  A short clocked transient gives the common modes at which the
+* loops really settle, and those are judged against the windows.
 
 .include $ROOT/cells/stage.spice
 
-* The clocked transient with the extracted amplifier stopped at fast_hot and
-* -20 C with a time step of 1e-21 s at vrefn, as convert once did at vrefp.
-* The tighter truncation tolerance of 5 passes there too.
-.option trtol=5
+* The clocked transient with the extracted amplifier stopped at the CMFB
+* clock edges with a time step of 1e-21 s at vrefp, vrefn or iref, at
+* fast_hot and at slow_cold and 105 C.  The transient therefore runs as
+* convert does, with KLU, a relative tolerance of 1e-3 and trtol=5, and the
+* 1 Tohm shunt of the converter benches.  The operating point and the AC
+* analyses keep 1e-4.
+.option trtol=5 rshunt=1e12 klu
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -99,10 +102,8 @@ Itf    0          gate_first dc 0 ac 0
 * first-stage outputs near 0.6 V and the outputs near vdd, so the nodesets
 * start the solution at the stage's own operating point.
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xs.xota.x1p)={vdd-0.45} v(xs.xota.x1n)={vdd-0.45}
-Vcapo  correction_out    0 dc 0
-Vcapf  correction_first  0 dc 0
-Bfo    fix_out    0 v = min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm) + v(correction_out), 0), v(vdd))
-Bff    fix_first  0 v = min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref) + v(correction_first), 0), v(vdd))
+Bfo    fix_out    0 v = min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm), 0), v(vdd))
+Bff    fix_first  0 v = min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref), 0), v(vdd))
 Lfp    outp       amp_inn     1g
 Lfn    outn       amp_inp     1g
 Lfo    fix_out    sense_out   1g
@@ -111,7 +112,7 @@ Lff    fix_first  sense_first 1g
 .control
 set num_threads=1
 
-* clocked transient for the sense-capacitor voltages
+* clocked transient for the common modes
 * ngspice's transient stops at its first steps with 1 GH inductors, so they
 * drop to 1 kH here.  Over 2 us a 1 kH fixture with 20 mV across it moves
 * under 0.1 fC onto a sense node, about 0.01 mV.  Switching the fixtures to
@@ -121,29 +122,34 @@ alter lfp = 1k
 alter lfn = 1k
 alter lfo = 1k
 alter lff = 1k
+option reltol=1e-3
 tran 0.5n 2u
-let last = length(time) - 1
-let correction_out_v   = v(sense_out)[last] - (v(outp)[last] + v(outn)[last])/2 - v(vbn_sink)[last] + v(vcm)[last]
-let correction_first_v = v(sense_first)[last] - (v(xs.xota.x1p)[last] + v(xs.xota.x1n)[last])/2 - v(vbp_load)[last] + v(vw_ref)[last]
-print correction_out_v correction_first_v
-alter vcapo dc = correction_out_v
-alter vcapf dc = correction_first_v
-alter lfp = 1g
-alter lfn = 1g
-alter lfo = 1g
-alter lff = 1g
+option reltol=1e-4
+let stop_time = time[length(time) - 1]
+if stop_time lt 1.999e-6
+  echo "amp_loop: the clocked transient stopped at $&stop_time s"
+  quit 1
+end
 
-* operating point and common-mode windows
+* common-mode windows, over the last clock period
 * A switched-capacitor CMFB copies any mismatch between its bias line and
 * the gate voltage the stage needs into the common mode one to one, so the
 * windows are 50 mV.  A node held in error by the fixtures would sit
-* hundreds of millivolts away.
-op
-let cm_out   = (v(outp) + v(outn))/2
-let cm_first = (v(xs.xota.x1p) + v(xs.xota.x1n))/2
-let cm_out_error   = cm_out - v(vcm)
-let cm_first_error = cm_first - v(vw_ref)
-print cm_out cm_first cm_out_error cm_first_error
+* hundreds of millivolts away.  The correction is what the sense
+* capacitors carry beyond the ideal balance.
+let cm_out_wave   = (v(outp) + v(outn))/2
+let cm_first_wave = (v(xs.xota.x1p) + v(xs.xota.x1n))/2
+let out_balance   = v(sense_out) - cm_out_wave - v(vbn_sink) + v(vcm)
+let first_balance = v(sense_first) - cm_first_wave - v(vbp_load) + v(vw_ref)
+meas tran cm_out           avg cm_out_wave   from=1.8u to=2u
+meas tran cm_first         avg cm_first_wave from=1.8u to=2u
+meas tran vcm_level        avg v(vcm)        from=1.8u to=2u
+meas tran vw_ref_level     avg v(vw_ref)     from=1.8u to=2u
+meas tran correction_out_v   avg out_balance   from=1.8u to=2u
+meas tran correction_first_v avg first_balance from=1.8u to=2u
+let cm_out_error   = cm_out - vcm_level
+let cm_first_error = cm_first - vw_ref_level
+print cm_out_error cm_first_error
 set cm_out_v = $&cm_out
 set cm_first_v = $&cm_first
 if abs(cm_out_error) > 0.05
@@ -154,6 +160,18 @@ if abs(cm_first_error) > 0.05
   echo "first-stage common mode outside vw_ref +- 50 mV"
   quit 1
 end
+
+* operating point for AC, at the ideal balance
+* Applying the correction to the fixtures moved the operating point to a
+* second solution 90 mV low at fast_hot, far from the clocked common mode.
+* The correction is a few millivolts.  At typ and slow_cold, where both
+* operating points converged, the corrected one moved the gain by at most
+* 0.23 dB and the differential margin by at most 1.4 degrees.
+alter lfp = 1g
+alter lfn = 1g
+alter lfo = 1g
+alter lff = 1g
+op
 
 * ------------------------------------------------------------------------------
 * DM loop
@@ -191,8 +209,11 @@ set dm_crossover_hz = $&dm_crossover_hz
 * Above the dominant pole the loop gain has -90 degrees, and a pole pair
 * adds another 90 degrees exactly at its natural frequency, whatever its
 * damping.  So the pair's frequency is read where the loop phase reaches
-* -180 degrees.
-meas ac dm_pair_hz when dm_t_phase=-180 cross=1
+* -180 degrees, searched above the crossover.  The -180 degree line is
+* taken in the same turn as the phase at the crossover, since cph may carry
+* whole turns, and below the crossover the DC fixtures bend the phase.
+let dm_pair_phase = dm_phase - dm_pm_deg
+meas ac dm_pair_hz when dm_t_phase=$&dm_pair_phase cross=1 from=$&dm_crossover_hz
 let pole_ratio = dm_pair_hz/dm_crossover_hz
 set pole_ratio = $&pole_ratio
 alter itp acmag = 0
