@@ -15,8 +15,11 @@
 * own Vds under a pair replica, and the sink diode is fed by a replica of
 * the output PMOS.  A small amplifier holds that replica's drain at vcm
 * through a follower, so both CMFB biases see the stage's own currents at
-* every corner.  The sink replica is made 5 % narrow, since the first-stage
-* loop leaves the output PMOS gates a few millivolts below vw_ref.
+* every corner.  The sink replica is made 3.5 % wide, which centres the
+* output common mode of the extracted amplifier over the corners.  Its
+* switched-capacitor loops take up charge from the layout's clock coupling
+* and settled 4 to 17 mV low with a replica 5 % narrow, the width that
+* centred the schematic.
 
 .subckt bias vbn vbn_sink vbn_casc vbp_casc vbp_load vw_ref vcm vdd vss
 
@@ -49,7 +52,7 @@ XMRS  replica_tail vbn     vss vss sg13_lv_nmos w=8u   l=1u    ng=2 as=2.72p ad=
 * Output sink reference
 * ------------------------------------------------------------------------------
 XMPS  sink_drain    vw_ref        vdd          vdd sg13_lv_pmos w=10u l=0.35u ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u  $ output PMOS over ten
-XMSK  sink_drain    vbn_sink      vss          vss sg13_lv_nmos w=7.6u l=2u   ng=2 as=2.58p ad=1.44p ps=16.6u  pd=8.36u   $ sink over ten, 5 % narrow
+XMSK  sink_drain    vbn_sink      vss          vss sg13_lv_nmos w=8.28u l=2u  ng=2 as=2.82p ad=1.57p ps=17.92u pd=9.04u   $ sink over ten, 3.5 % wide
 XMSF  vdd           follower_gate vbn_sink     vss sg13_lv_nmos w=80u l=4u    ng=8 as=16.4p ad=15.2p ps=96.2u  pd=87.6u   $ long, low Vgs
 XMS4  vbn_sink      vbn           vss          vss sg13_lv_nmos w=4u  l=1u    ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u   $ unit, follower bias
 
