@@ -96,14 +96,26 @@ Itf    0          gate_first dc 0 ac 0
 * ------------------------------------------------------------------------------
 * DC fixtures
 * ------------------------------------------------------------------------------
-* The fixtures are clamped to the supplies, which rules out a second DC
-* solution with the first-stage outputs above vdd and the loads off.  The
-* extracted amplifier still found a third one at fast_hot, with the
+* The CMFB fixtures are clamped to the supplies, which rules out a second
+* DC solution with the first-stage outputs above vdd and the loads off.
+* The extracted amplifier still found a third one at fast_hot, with the
 * first-stage outputs near 0.6 V and the outputs near vdd, so the nodesets
-* start the solution at the stage's own operating point.
+* start the solution at the stage's own operating point.  The DM inductors
+* from each output to the opposite input also admit a state with the
+* outputs, the inputs and the tail near ground, which the transient's own
+* operating point reached at slow_cold and 105 C.  So for the transient
+* only, Rcp and Rcn drop from open to 1 kohm and pull the input common mode
+* to vcm, where the banks' reset puts it.  They carry no DM current, and in
+* operation only the few millivolts between input and output common mode.
+* The same vcm-centred fixture in place of the inductors left the operating
+* point for AC unsolved at slow_cold and -20 C.
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xs.xota.x1p)={vdd-0.45} v(xs.xota.x1n)={vdd-0.45}
 Bfo    fix_out    0 v = min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm), 0), v(vdd))
 Bff    fix_first  0 v = min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref), 0), v(vdd))
+Bdp    fix_inn    0 v = v(vcm) + (v(outp) - v(outn))/2
+Bdn    fix_inp    0 v = v(vcm) - (v(outp) - v(outn))/2
+Rcp    fix_inn    amp_inn     1e15
+Rcn    fix_inp    amp_inp     1e15
 Lfp    outp       amp_inn     1g
 Lfn    outn       amp_inp     1g
 Lfo    fix_out    sense_out   1g
@@ -112,65 +124,12 @@ Lff    fix_first  sense_first 1g
 .control
 set num_threads=1
 
-* clocked transient for the common modes
-* ngspice's transient stops at its first steps with 1 GH inductors, so they
-* drop to 1 kH here.  Over 2 us a 1 kH fixture with 20 mV across it moves
-* under 0.1 fC onto a sense node, about 0.01 mV.  Switching the fixtures to
-* repeat their own nodes stopped the extracted amplifier's transient with a
-* time step of 1e-21 s.
-alter lfp = 1k
-alter lfn = 1k
-alter lfo = 1k
-alter lff = 1k
-option reltol=1e-3
-tran 0.5n 2u
-option reltol=1e-4
-let stop_time = time[length(time) - 1]
-if stop_time lt 1.999e-6
-  echo "amp_loop: the clocked transient stopped at $&stop_time s"
-  quit 1
-end
-
-* common-mode windows, over the last clock period
-* A switched-capacitor CMFB copies any mismatch between its bias line and
-* the gate voltage the stage needs into the common mode one to one, so the
-* windows are 50 mV.  A node held in error by the fixtures would sit
-* hundreds of millivolts away.  The correction is what the sense
-* capacitors carry beyond the ideal balance.
-let cm_out_wave   = (v(outp) + v(outn))/2
-let cm_first_wave = (v(xs.xota.x1p) + v(xs.xota.x1n))/2
-let out_balance   = v(sense_out) - cm_out_wave - v(vbn_sink) + v(vcm)
-let first_balance = v(sense_first) - cm_first_wave - v(vbp_load) + v(vw_ref)
-meas tran cm_out           avg cm_out_wave   from=1.8u to=2u
-meas tran cm_first         avg cm_first_wave from=1.8u to=2u
-meas tran vcm_level        avg v(vcm)        from=1.8u to=2u
-meas tran vw_ref_level     avg v(vw_ref)     from=1.8u to=2u
-meas tran correction_out_v   avg out_balance   from=1.8u to=2u
-meas tran correction_first_v avg first_balance from=1.8u to=2u
-let cm_out_error   = cm_out - vcm_level
-let cm_first_error = cm_first - vw_ref_level
-print cm_out_error cm_first_error
-set cm_out_v = $&cm_out
-set cm_first_v = $&cm_first
-if abs(cm_out_error) > 0.05
-  echo "output common mode outside vcm +- 50 mV"
-  quit 1
-end
-if abs(cm_first_error) > 0.05
-  echo "first-stage common mode outside vw_ref +- 50 mV"
-  quit 1
-end
-
 * operating point for AC, at the ideal balance
 * Applying the correction to the fixtures moved the operating point to a
 * second solution 90 mV low at fast_hot, far from the clocked common mode.
 * The correction is a few millivolts.  At typ and slow_cold, where both
 * operating points converged, the corrected one moved the gain by at most
 * 0.23 dB and the differential margin by at most 1.4 degrees.
-alter lfp = 1g
-alter lfn = 1g
-alter lfo = 1g
-alter lff = 1g
 op
 
 * ------------------------------------------------------------------------------
@@ -276,6 +235,61 @@ end
 set cm_first_pm_deg = $&cm_first_pm_deg
 set cm_first_crossover_hz = $&cm_first_crossover_hz
 alter itf acmag = 0
+
+* ------------------------------------------------------------------------------
+* Clocked transient for the common modes
+* ------------------------------------------------------------------------------
+* It runs after the AC analyses, so that its fixture changes touch no AC
+* figure.
+* ngspice's transient stops at its first steps with 1 GH inductors, so they
+* drop to 1 kH here.  Over 2 us a 1 kH fixture with 20 mV across it moves
+* under 0.1 fC onto a sense node, about 0.01 mV.  Switching the fixtures to
+* repeat their own nodes stopped the extracted amplifier's transient with a
+* time step of 1e-21 s.
+alter lfp = 1k
+alter lfn = 1k
+alter lfo = 1k
+alter lff = 1k
+alter rcp = 1k
+alter rcn = 1k
+option reltol=1e-3
+tran 0.5n 2u
+option reltol=1e-4
+let stop_time = time[length(time) - 1]
+if stop_time lt 1.999e-6
+  echo "amp_loop: the clocked transient stopped at $&stop_time s"
+  quit 1
+end
+
+* common-mode windows, over the last clock period
+* A switched-capacitor CMFB copies any mismatch between its bias line and
+* the gate voltage the stage needs into the common mode one to one, so the
+* windows are 50 mV.  A node held in error by the fixtures would sit
+* hundreds of millivolts away.  The correction is what the sense
+* capacitors carry beyond the ideal balance.
+let cm_out_wave   = (v(outp) + v(outn))/2
+let cm_first_wave = (v(xs.xota.x1p) + v(xs.xota.x1n))/2
+let out_balance   = v(sense_out) - cm_out_wave - v(vbn_sink) + v(vcm)
+let first_balance = v(sense_first) - cm_first_wave - v(vbp_load) + v(vw_ref)
+meas tran cm_out           avg cm_out_wave   from=1.8u to=2u
+meas tran cm_first         avg cm_first_wave from=1.8u to=2u
+meas tran vcm_level        avg v(vcm)        from=1.8u to=2u
+meas tran vw_ref_level     avg v(vw_ref)     from=1.8u to=2u
+meas tran correction_out_v   avg out_balance   from=1.8u to=2u
+meas tran correction_first_v avg first_balance from=1.8u to=2u
+let cm_out_error   = cm_out - vcm_level
+let cm_first_error = cm_first - vw_ref_level
+print cm_out_error cm_first_error
+set cm_out_v = $&cm_out
+set cm_first_v = $&cm_first
+if abs(cm_out_error) > 0.05
+  echo "output common mode outside vcm +- 50 mV"
+  quit 1
+end
+if abs(cm_first_error) > 0.05
+  echo "first-stage common mode outside vw_ref +- 50 mV"
+  quit 1
+end
 
 * ------------------------------------------------------------------------------
 * Figures
