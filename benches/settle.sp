@@ -17,7 +17,13 @@ settle : full-scale residue step of the converter
 * A 1 Tohm shunt on every node, the models' internal nodes too, lets the
 * operating point converge at -20 C, where the nodes between series
 * switches that are all off are otherwise singular.
-.option rshunt=1e12 klu
+.option rshunt=1e12
+
+* At the project's relative tolerance of 1e-4 the whole converter's
+* transient operating point failed at fast_hot and -20 C, as it does in
+* convert.  1e-3 with KLU converges, and moved convert's residue error by
+* 0.02 mV against 1e-4 (design review, section 5).
+.option method=gear reltol=1e-3 klu
 
 .param vin_cm     = 0.6
 .param vin_step   = 0.485
