@@ -264,9 +264,10 @@ end
 * common-mode windows, over the last clock period
 * A switched-capacitor CMFB copies any mismatch between its bias line and
 * the gate voltage the stage needs into the common mode one to one, so the
-* windows are 50 mV.  A node held in error by the fixtures would sit
-* hundreds of millivolts away.  The correction is what the sense
-* capacitors carry beyond the ideal balance.
+* rows of the project's own configuration hold each error to 50 mV.  A
+* node held in error by the fixtures would sit hundreds of millivolts
+* away.  The correction is what the sense capacitors carry beyond the
+* ideal balance.
 let cm_out_wave   = (v(outp) + v(outn))/2
 let cm_first_wave = (v(xs.xota.x1p) + v(xs.xota.x1n))/2
 let out_balance   = v(sense_out) - cm_out_wave - v(vbn_sink) + v(vcm)
@@ -279,17 +280,12 @@ meas tran correction_out_v   avg out_balance   from=1.8u to=2u
 meas tran correction_first_v avg first_balance from=1.8u to=2u
 let cm_out_error   = cm_out - vcm_level
 let cm_first_error = cm_first - vw_ref_level
-print cm_out_error cm_first_error
+let cm_out_error_mv   = 1000*abs(cm_out_error)
+let cm_first_error_mv = 1000*abs(cm_first_error)
 set cm_out_v = $&cm_out
 set cm_first_v = $&cm_first
-if abs(cm_out_error) > 0.05
-  echo "output common mode outside vcm +- 50 mV"
-  quit 1
-end
-if abs(cm_first_error) > 0.05
-  echo "first-stage common mode outside vw_ref +- 50 mV"
-  quit 1
-end
+set cm_out_error_mv = $&cm_out_error_mv
+set cm_first_error_mv = $&cm_first_error_mv
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -313,5 +309,7 @@ echo "cm_out_loop_db = $cm_out_loop_db"
 echo "cm_first_loop_db = $cm_first_loop_db"
 echo "cm_out_v = $cm_out_v"
 echo "cm_first_v = $cm_first_v"
+echo "cm_out_error_mv = $cm_out_error_mv"
+echo "cm_first_error_mv = $cm_first_error_mv"
 .endc
 .end

@@ -12,9 +12,11 @@ chordcycle design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and who reported only faults that they could
 show with a failing case.  Each finding was fixed in the plan.  The table
-below gives each finding with its severity, the fix, and the run of the
-schematic that covers it.  Runs named "sign-off" are the whole
-``signoff run signoff/chordcycle.toml`` recorded in section 3.
+below gives each finding with its severity, the fix, and the run that
+covers it.  Runs named "sign-off" are the whole
+``signoff run signoff/chordcycle.toml`` of this release, recorded in
+section 5.  In every sign-off run the amplifier is its extracted layout and
+the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -32,18 +34,19 @@ schematic that covers it.  Runs named "sign-off" are the whole
      - serious
      - A selector passes vinp and vinn to both comparators during h10 and
        the amplifier outputs from h11 on.
-     - convert at typ, sign-off: codes at -0.4682617 and +0.4692383 V
-       (the nearest locked inputs to +-0.4692383) and at -0.2807617 V
-       are within 3, 2 and 1 LSB of ideal.
+     - dc_codes, sign-off: the codes at -0.4682617, -0.2807617 and
+       +0.4692383 V are within 1 LSB of ideal at every corner.
    * - R2
      - A decision that changed at the strobe switched the amplifying
        bank's Cs with the loop still closed, about 28 mV of second residue.
      - serious
-     - Each bank's DAC switches are enabled only during its early phase.
-     - convert at typ, sign-off: codes at +0.1567383 and +0.2192383 V
-       are both ideal.  The printed summing-node step across each
-       strobe is at most 13.3 mV at typ and 16.7 mV over all corners,
-       and those codes show no error from it.
+     - Each bank's DAC switches are driven from decision registers loaded
+       as its amplify phase starts, so a decision that changes at the
+       strobe never reaches a bank that closes the loop.  Until the
+       registers came in (section 3, P1), the early phase gated them.
+     - dc_codes, sign-off: the codes at +0.1567383 and +0.2192383 V are
+       within 1 LSB at every corner.  The printed summing-node step across
+       each strobe is at most STEP_CC mV.
    * - R3
      - Top-plate switches of 10 kohm added a loop pole that cost 6 to 14
        degrees at slow_cold and raised the noise.
@@ -51,52 +54,54 @@ schematic that covers it.  Runs named "sign-off" are the whole
      - Every switch in or beside the loop, and the input switches too, is
        one transmission gate of at most 1 kohm at slow_cold.
      - make ron: 989 ohm worst case from 0.35 to 0.85 V at ss, 1.08 V,
-       -20 C.  amp_loop, sign-off: dm_pm_deg at slow_cold is 71.7 degrees
-       at -20 C and 73.0 degrees at 105 C with the real switches.
+       -20 C.  amp_loop, sign-off: dm_pm_deg at slow_cold is SC_PM_COLD
+       degrees at -20 C and SC_PM_HOT degrees at 105 C with the real
+       switches.
    * - R4
      - The amplifier, sized at typical, settled in about 63 ns at the slow
        corner and 105 C.
      - serious
      - Speed targets are set at the slow corner and 105 C.
-     - settle, sign-off: error at 60 ns is 0.024 mV at slow_cold and
-       105 C (0.116 mV at -20 C), against 0.5 mV.
+     - settle, sign-off: the worse of the errors 60 ns after the step and
+       at the sampling instant is SETTLE_SC_HOT mV at slow_cold and 105 C
+       and SETTLE_CC mV at worst, against 0.5 mV.
    * - R5
      - A second-stage PMOS sized for 0.5 V of Vsg put 1 to 1.3 pF on the
        first-stage outputs and the pole pair at 2.7 times crossover.
      - serious
      - First-stage output common mode 0.45 to 0.55 V at slow_cold, small
-       first-stage sense capacitors.
-     - amp_loop, sign-off: first-stage common mode 0.562 V at slow_cold
-       and -20 C, 12 mV above the window, since the wider second stage of
-       the gain fix lowered its Vsg (design failures, section 1.12).
-       dm_pm_deg is 71.0 to 73.0 degrees at every corner and both
-       temperatures.
+       first-stage sense capacitors, the pole pair at least 4 times the
+       crossover.
+     - amp_loop, sign-off: the first-stage common mode at slow_cold and
+       -20 C is 0.563 V (design failures, section 2.6), and the printed
+       pole_ratio there is POLE_COLD, 4 within rounding but under it, and
+       POLE_HOT at 105 C.  dm_pm_deg is DMPM_CC degrees or more at every
+       corner and both temperatures.  The shortfall is listed as pending.
    * - R6
      - The CI estimate did not close: about 420 CPU minutes.
      - serious
      - rst presets the CMFB loops, convert starts at 0.4 us, a budget of
        200 CPU minutes checked against a timed run.
-     - convert at typ, vin_diff = 0.1567383 V: 123 s on one thread
-       (``signoff sim``, alone on the machine).  The whole CI run: 21 min
-       4 s of wall time and 161 CPU minutes.
+     - Timed convert with the extracted amplifier (section 5) and the CI
+       run: CI_WALL of wall time and CI_CPU CPU minutes.
    * - R7
      - Holding the switched-capacitor nodes at fixed voltages put devices
        in triode in the AC bench.
      - serious
-     - DC-only fixtures behind 1 GH inductors follow the live common mode;
-       the bench prints both common modes and fails outside a 50 mV
-       window.
-     - amp_loop, sign-off: output common mode 0.590 to 0.605 V and
-       first-stage common mode within 3.7 mV of vw_ref at every corner and
-       both temperatures.
+     - DC-only fixtures behind 1 GH inductors follow the live common mode.
+       The bench judges the common modes of a clocked transient against a
+       50 mV window.
+     - amp_loop, sign-off: output common mode within CMOUT_CC mV of vcm
+       and first-stage common mode within CMFIRST_CC mV of vw_ref in the
+       clocked transient at every corner and both temperatures.
    * - R8
      - Both CMFB loops closed inside the amplifier cell, so their phase
        margin could not be measured.
      - serious
      - Each loop leaves the amplifier as a pin pair; the stage brings the
        pairs out and the top level joins them.
-     - amp_loop, sign-off: cm_pm_deg, the worse of the two loops, is 65.2
-       to 91.0 degrees at every corner and both temperatures.
+     - amp_loop, sign-off: cm_pm_deg, the worse of the two loops, is
+       CMPM_CC degrees or more at every corner and both temperatures.
    * - R9
      - An SNDR allowance set for a 0 dBFS sine, which an untrimmed offset
        clips.
@@ -125,13 +130,9 @@ shortest run that would show it.
      - Held. The first settle and convert runs latched exactly so, with
        the outputs at 0 V and the first-stage outputs at vdd.
      - Fixed.  The amplifier inputs sit on vcm during rst and two main
-       phases after it.  Preset opens each CMFB sense tap from its node,
-       holds the tap at the loop's reference and the gate line at its
-       bias, so both loops start balanced (design failures, sections 1.2
-       and 1.14).  startup, which leaves the converter tracking, gives
-       7.5 mV at slow_cold and -20 C and 8.7 mV at fast_hot and 105 C.
-       convert at slow_cold, which the diode preset lost at +-0.28 V by
-       32 and 33 LSB, is within 1 LSB at all sixteen inputs.
+       phases after it, and preset starts both CMFB loops balanced
+       (design failures, sections 1.2 and 1.14).  startup, sign-off:
+       STARTUP_CC mV at worst, against 10 mV.
    * - S2
      - A 10 kohm tracking switch would miss 56 dB SNDR near Nyquist, and
        neither the budget nor the model's sine would show it.
@@ -144,16 +145,120 @@ shortest run that would show it.
      - Gain, phase margin and settling are judged on the schematic, not on
        the extracted amplifier.
      - Held.
-     - Not built yet.  The amplifier layout is pending; from then on the
-       extracted amplifier with its CMFB is placed in the stage for
-       amp_loop and settle at every corner and both temperatures.
+     - Fixed.  signoff/chordcycle.toml gives the amplifier its layout
+       key, so amp_loop, settle, startup and convert simulate its
+       extraction at every corner and both temperatures.
 
-3. Runs
+3. Repairs after the first cut
+==============================
+
+The review of the first cut measured the faults below on the landed
+design.  Each is given with its severity, the fix and the run that covers
+it.  P7 to P9 were met while making the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - P1
+     - The amplifying bank's DAC switches opened with its early phase, at
+       the edge where the sampling bank's top plates opened, so the next
+       bank sampled their kick: 7 to 11 mV of residue error at fast_hot,
+       and dc_codes 5 LSB at -0.4682617 and +0.4692383 V.
+     - serious
+     - Decision registers a bank, loaded as its amplify phase starts, and
+       DAC switches released with the main phase, about 3 ns after the
+       sampling bank's top plates (design failures, section 2.1).
+     - convert prints residue_error_mv, a row of the project's own
+       configuration: RESERR_CC mV at worst against the budget's 0.85 mV,
+       pending.  dc_codes, sign-off: 1 LSB at worst at every corner.
+       settle now runs from the phases block and reads its error at the
+       sampling instant as well as at 60 ns.
+   * - P2
+     - 2.9 dB of gain margin at fast_hot and 105 C before crossings,
+       mismatch and layout.
+     - moderate
+     - Second-stage PMOS at 100 um by 0.35 um (design failures, section
+       2.6).  Three attempts at more are recorded there.
+     - amp_loop, sign-off: GAIN_CC dB at worst.  ota_gain on the drawn
+       amplifier alone: 73.5 dB at worst.  Crossings (section 4).  The
+       stretch row stays missed.
+   * - P3
+     - startup 8.7 mV against 10 mV at fast_hot and 105 C, and the output
+       common-mode reference spread about 15 mV over the corners.
+     - moderate
+     - A replica drain amplifier holds the sink replica's drain at vcm
+       (section 2.8), and the replica width centres the extracted
+       amplifier's common mode (section 2.9).
+     - startup, sign-off: STARTUP_CC mV at worst, at STARTUP_WHERE.
+   * - P4
+     - First-stage common mode 0.562 V at slow_cold and -20 C, above the
+       0.45 to 0.55 V window.
+     - minor
+     - amp_loop prints the ratio of the second-stage pole pair to the
+       crossover (pole_ratio).
+     - amp_loop, sign-off: POLE_COLD at slow_cold and -20 C, against 4,
+       listed as pending, and POLE_HOT at 105 C.
+   * - P5
+     - convert ran at a relative tolerance of 1e-3 on the claim that it
+       still resolves a tenth of an LSB.
+     - minor
+     - Shown by the run in section 5: the code is the same at 1e-3 and
+       1e-4, and the residue error differs by 0.024 mV.
+     - Tolerance comparison, section 5.
+   * - P6
+     - ``make demo`` ended with ``make: *** Error 1`` and printed each
+       bench's raw figures.
+     - minor
+     - The target prints a table of input, code and ideal code and fails
+       only when a conversion gave no code.
+     - ``make demo``, section 5.
+   * - P7
+     - After P1 the residues sampled from the amplifier still had a gain
+       of 1.995 against 2, up to 1.9 mV of error at typ.
+     - serious
+     - An equalizer shorts the amplifier inputs between the main phases
+       (design failures, section 2.2).
+     - convert, residue_error_mv as in P1.
+   * - P8
+     - The first drawn amplifier put its output common mode 47 to 51 mV
+       below vcm at fast_hot, through clock coupling onto the CMFB nodes.
+     - serious
+     - Routing by net class with mirrored halves and clock trunks kept to
+       the switch rows cut the coupling from 182 to 50 fF and the error to
+       16.8 mV.  The sink replica width then centres the rest (design
+       failures, section 2.9).
+     - startup, sign-off, as in P3.
+   * - P9
+     - amp_loop on the extracted amplifier stopped with time steps of
+       1e-21 s or found wrong operating points at fast_hot and slow_cold.
+     - moderate
+     - Nodesets, 1 kH fixtures and a common-mode pull in the transient,
+       the transient at 1e-3 with KLU, and the AC analyses ahead of it
+       (design failures, sections 2.4 and 2.10).
+     - amp_loop, sign-off: every corner and temperature ran.
+
+4. Crossings
+============
+
+``make crossings`` ran amp_loop, settle, startup and convert at the two
+ends of the range once at each crossing of ``signoff/crossings.toml``,
+outside CI, with the extracted amplifier.  The table below gives its
+figures.
+
+CROSSINGS_TABLE
+
+5. Runs
 =======
 
-The table below lists the runs that this review cites.  Each ran the
-schematic of this release on ngspice 45 with the IHP SG13G2 kit in
-``$PDK_ROOT``.
+The table below lists the runs that this review cites.  Each ran on
+ngspice 45 with the IHP SG13G2 kit in ``$PDK_ROOT``, with the extracted
+amplifier of this release unless another source is named.
 
 .. list-table::
    :header-rows: 1
@@ -163,29 +268,42 @@ schematic of this release on ngspice 45 with the IHP SG13G2 kit in
      - Command
      - Result
    * - Sign-off
-     - ``signoff run signoff/chordcycle.toml``
-     - ``SIGNOFF OPEN``.  66 bench runs (amp_loop, settle and startup six
-       each, convert 48), 19 min 18 s of wall time and 142.4 CPU minutes
-       on eight cores.  Every row that the schematic can judge is met
-       except dc_codes, which waits for the controller and stands on the
-       pending list with its figure.
+     - ``signoff run signoff/chordcycle.toml``, within ``.ci/run``
+     - ``SIGNOFF OPEN``.  SIGNOFF_RUNS
+   * - Drawn amplifier
+     - ``signoff run signoff/ota.toml``
+     - ``SIGNOFF PASS``: zero DRC errors, LVS match, the planted layout
+       fault caught by LVS, and amp_dc_gain 73.5 dB at worst (slow_cold,
+       105 C) on the amplifier alone.  The layout is 128.3 um by 286.5 um.
    * - Timed convert
      - ``signoff sim signoff/chordcycle.toml convert --corner typ
        --at vin_diff=0.1567383``
-     - 123 s on one thread, code 672, its ideal.
+     - TIMED_CONVERT
+   * - Tolerance comparison
+     - convert at typ and vin_diff = 0.1567383 V, once at a relative
+       tolerance of 1e-3 and once at 1e-4, both started from zero with
+       uic, since at 1e-4 no operating point converges (design failures,
+       section 2.5).  Run on the first drawn amplifier, before its
+       rework.
+     - Code 672, its ideal, at both.  Residue error 0.494 mV at 1e-3 and
+       0.470 mV at 1e-4, summing-node step 0.065 and 0.068 mV, power
+       0.4974 mW at both.  2.6 and 5.6 minutes.
+   * - Mismatch
+     - ``make mismatch``: convert at three seeds and at -0.4682617,
+       0.0317383 and 0.4692383 V at typ
+     - MISMATCH_RESULT
    * - Switch resistance
      - ``make ron``
-     - 989 ohm worst case from 0.35 to 0.85 V at ss, 1.08 V and -20 C.
+     - 989 ohm worst case from 0.35 to 0.85 V at ss, 1.08 V and -20 C, on
+       the schematic of the first cut.
    * - Over-range
      - ``make overrange``
-     - Codes 0 and 1023 at -0.6 and +0.6 V at typ.  The rows that the
-       command prints for these inputs miss, since they judge against
-       ideal codes of -103 and 1126, so the target reads the codes.
+     - OVERRANGE_RESULT
+   * - Demo
+     - ``make demo``
+     - DEMO_RESULT
    * - CI
-     - ``bash .ci/run`` on a clean clone
-     - ``SIGNOFF OPEN`` and 28 Python tests passed, with an empty HOME.
-       21 min 4 s of wall time and 161 CPU minutes, within the budget of
-       200.
+     - ``bash .ci/run`` on a clean clone with an empty HOME
+     - CI_RESULT
 
-The mismatch run, the extracted amplifier, the model and the controller
-are not built, so no run here covers them.
+The model and the controller are not built, so no run here covers them.

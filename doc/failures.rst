@@ -232,9 +232,10 @@ and prints no figure when the run was cut short.
 2. Failures met closing the corners
 ===================================
 
-Each failure below was seen while the corners were closed and the amplifier
-was drawn.  Runs on the schematic and on the extracted amplifier are named
-as such.
+Each failure below was seen while the corners were closed and the
+amplifier was drawn.  The runs of sections 2.1 to 2.3, 2.6 to 2.8 and 2.12
+simulated the amplifier's schematic, and those of 2.4, 2.5 and 2.9 to 2.11
+its extraction.
 
 2.1 Residues sampled while the DAC switches opened
 --------------------------------------------------
@@ -356,3 +357,72 @@ of 4 to 6 mV remained, because the first-stage loop leaves the output PMOS
 gates about 3 mV below vw_ref, and a sink replica 5 % narrow removes it.
 startup on the schematic then gave at most 2.9 mV at every corner and both
 temperatures, against 8.7 mV before.
+
+2.9 Output common mode of the drawn amplifier
+---------------------------------------------
+
+With the first drawn amplifier, startup gave 51.0 mV at fast_hot and -20 C
+and 47.4 mV at 105 C, the outputs low, against 8.8 mV for the schematic at
+105 C.  The script had ordered each channel's tracks alphabetically, so
+phase1 ran beside outp and preset_b beside sense_first for about 100 um at
+0.5 um pitch, and the p and n nets sat at different track heights.  A
+clock edge that lands while a refresh switch opens is trapped on the
+200 fF or 100 fF CMFB capacitors, so a few femtofarads of coupling shift
+the balance by tens of millivolts.  The layout now orders each channel by
+net class (clocks, then the row's rail as a shield, then bias, then
+signals), mirrors the halves exactly, keeps the clock trunks to the switch
+rows and runs the loop lines up the axis.  The clock coupling onto
+sensitive nodes fell from 182 to 50 fF and the error to 16.8 and 16.5 mV.
+Removing the remaining phase coupling onto the first-stage loop's taps and
+sense node in a copy of the extracted netlist gave 7.6 mV, so that coupling
+carries most of what is left.
+
+The sink replica, 5 % narrow to centre the schematic, then left the
+extracted outputs 4 to 17 mV low at every corner.  At 5 % wide the errors
+ran from -6.4 mV (fast_hot, -20 C) to +10.2 mV (slow_cold, 105 C), and a
+replica 3.5 % wide, interpolated between the two, centres that spread.  The
+sign-off gives at most STARTUP_CC mV.  Shielding the first-stage loop's
+taps from the clock tracks is the lasting fix.
+
+2.10 amp_loop operating points on the drawn amplifier
+------------------------------------------------------
+
+After 2.4 and the layout rework, the sign-off still lost amp_loop at
+slow_cold and 105 C.  The transient's own operating point found the state
+of 1.2, with the outputs, the inputs and the tail near ground, which plain
+inductors from each output to the opposite input allow.  Applying the
+transient's common-mode correction to the fixtures moved the operating
+point for AC to a solution 90 mV low at fast_hot, and a fixture that
+returned the outputs' difference around vcm in place of the inductors left
+that operating point unsolved at slow_cold and -20 C.  The bench now runs
+its operating point and AC analyses first, with the plain inductors and
+the fixtures at the ideal balance.  The clocked transient follows, with
+the inductors at 1 kH, a 1 kohm pull of each input toward vcm plus half
+the output difference, and a relative tolerance of 1e-3 with KLU.  It only
+judges the common modes against their windows.
+
+2.11 Layout script
+------------------
+
+Three faults of the first layout script were met.  Short one-channel
+Metal4 trunks failed the kit's minimum area (M4.d), so trunks and tracks
+now have a minimum length.  A net used by both halves had its trunk on one
+side only, so its track ran beside the n track alone, for example 9.8 fF
+from oa_n_bot to gate_out with nothing on the p side.  Such nets now have
+mirrored trunk pairs.  The clock inverters' gate taps faced a sense_first
+strip and coupled 1.30 fF of phase1 against 0.56 fF of phase1_b, so they
+now face outwards.  ota_gain, the bench of the amplifier alone, found a
+second operating point with the outputs and inputs near ground at
+fast_hot with plain inductors as DM fixtures, and returns the outputs'
+difference around vcm instead.
+
+2.12 stage_gain start-up
+------------------------
+
+A first version of stage_gain ended preset at 100 ns and hold at 150 ns.
+In one typical sample both outputs sat near 0.05 V through the first reset
+tie and recovered only by about 1.2 us, and the sigma of Cs/Cf at
+slow_cold read 0.108 %.  The reset tie had closed before the CMFB loops
+balanced.  The bench now holds preset to 200 ns and hold to 600 ns, as the
+converter does after rst, and prints no figure when the output common
+mode is more than 50 mV off at a read.  The sigma fell to 0.055 %.
