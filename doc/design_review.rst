@@ -46,7 +46,7 @@ the other blocks are schematics.
        registers came in (section 3, P1), the early phase gated them.
      - dc_codes, sign-off: the codes at +0.1567383 and +0.2192383 V are
        within 1 LSB at every corner.  The printed summing-node step across
-       each strobe is at most STEP_CC mV.
+       each strobe is at most 0.47 mV.
    * - R3
      - Top-plate switches of 10 kohm added a loop pole that cost 6 to 14
        degrees at slow_cold and raised the noise.
@@ -54,8 +54,8 @@ the other blocks are schematics.
      - Every switch in or beside the loop, and the input switches too, is
        one transmission gate of at most 1 kohm at slow_cold.
      - make ron: 989 ohm worst case from 0.35 to 0.85 V at ss, 1.08 V,
-       -20 C.  amp_loop, sign-off: dm_pm_deg at slow_cold is SC_PM_COLD
-       degrees at -20 C and SC_PM_HOT degrees at 105 C with the real
+       -20 C.  amp_loop, sign-off: dm_pm_deg at slow_cold is 66.7
+       degrees at -20 C and 67.6 degrees at 105 C with the real
        switches.
    * - R4
      - The amplifier, sized at typical, settled in about 63 ns at the slow
@@ -63,8 +63,8 @@ the other blocks are schematics.
      - serious
      - Speed targets are set at the slow corner and 105 C.
      - settle, sign-off: the worse of the errors 60 ns after the step and
-       at the sampling instant is SETTLE_SC_HOT mV at slow_cold and 105 C
-       and SETTLE_CC mV at worst, against 0.5 mV.
+       at the sampling instant is 0.043 mV at slow_cold and 105 C
+       and 0.054 mV at worst, against 0.5 mV.
    * - R5
      - A second-stage PMOS sized for 0.5 V of Vsg put 1 to 1.3 pF on the
        first-stage outputs and the pole pair at 2.7 times crossover.
@@ -74,16 +74,16 @@ the other blocks are schematics.
        crossover.
      - amp_loop, sign-off: the first-stage common mode at slow_cold and
        -20 C is 0.563 V (design failures, section 2.6), and the printed
-       pole_ratio there is POLE_COLD, 4 within rounding but under it, and
-       POLE_HOT at 105 C.  dm_pm_deg is DMPM_CC degrees or more at every
+       pole_ratio there is 3.995, just under 4, and
+       4.13 at 105 C.  dm_pm_deg is 62.6 degrees or more at every
        corner and both temperatures.  The shortfall is listed as pending.
    * - R6
      - The CI estimate did not close: about 420 CPU minutes.
      - serious
      - rst presets the CMFB loops, convert starts at 0.4 us, a budget of
        200 CPU minutes checked against a timed run.
-     - Timed convert with the extracted amplifier (section 5) and the CI
-       run: CI_WALL of wall time and CI_CPU CPU minutes.
+     - Timed convert with the extracted amplifier and the CI run
+       (section 5): CI_FIGURES, over the budget of 200.
    * - R7
      - Holding the switched-capacitor nodes at fixed voltages put devices
        in triode in the AC bench.
@@ -91,8 +91,8 @@ the other blocks are schematics.
      - DC-only fixtures behind 1 GH inductors follow the live common mode.
        The bench judges the common modes of a clocked transient against a
        50 mV window.
-     - amp_loop, sign-off: output common mode within CMOUT_CC mV of vcm
-       and first-stage common mode within CMFIRST_CC mV of vw_ref in the
+     - amp_loop, sign-off: output common mode within 6.6 mV of vcm
+       and first-stage common mode within 4.8 mV of vw_ref in the
        clocked transient at every corner and both temperatures.
    * - R8
      - Both CMFB loops closed inside the amplifier cell, so their phase
@@ -101,7 +101,7 @@ the other blocks are schematics.
      - Each loop leaves the amplifier as a pin pair; the stage brings the
        pairs out and the top level joins them.
      - amp_loop, sign-off: cm_pm_deg, the worse of the two loops, is
-       CMPM_CC degrees or more at every corner and both temperatures.
+       60.8 degrees or more at every corner and both temperatures.
    * - R9
      - An SNDR allowance set for a 0 dBFS sine, which an untrimmed offset
        clips.
@@ -132,7 +132,7 @@ shortest run that would show it.
      - Fixed.  The amplifier inputs sit on vcm during rst and two main
        phases after it, and preset starts both CMFB loops balanced
        (design failures, sections 1.2 and 1.14).  startup, sign-off:
-       STARTUP_CC mV at worst, against 10 mV.
+       8.2 mV at worst, against 10 mV.
    * - S2
      - A 10 kohm tracking switch would miss 56 dB SNDR near Nyquist, and
        neither the budget nor the model's sine would show it.
@@ -175,7 +175,7 @@ it.  P7 to P9 were met while making the repairs.
        DAC switches released with the main phase, about 3 ns after the
        sampling bank's top plates (design failures, section 2.1).
      - convert prints residue_error_mv, a row of the project's own
-       configuration: RESERR_CC mV at worst against the budget's 0.85 mV,
+       configuration: 1.08 mV at worst against the budget's 0.85 mV,
        pending.  dc_codes, sign-off: 1 LSB at worst at every corner.
        settle now runs from the phases block and reads its error at the
        sampling instant as well as at 60 ns.
@@ -185,7 +185,7 @@ it.  P7 to P9 were met while making the repairs.
      - moderate
      - Second-stage PMOS at 100 um by 0.35 um (design failures, section
        2.6).  Three attempts at more are recorded there.
-     - amp_loop, sign-off: GAIN_CC dB at worst.  ota_gain on the drawn
+     - amp_loop, sign-off: 73.1 dB at worst.  ota_gain on the drawn
        amplifier alone: 73.5 dB at worst.  Crossings (section 4).  The
        stretch row stays missed.
    * - P3
@@ -195,15 +195,15 @@ it.  P7 to P9 were met while making the repairs.
      - A replica drain amplifier holds the sink replica's drain at vcm
        (section 2.8), and the replica width centres the extracted
        amplifier's common mode (section 2.9).
-     - startup, sign-off: STARTUP_CC mV at worst, at STARTUP_WHERE.
+     - startup, sign-off: 8.2 mV at worst, at slow_cold and 105 C.
    * - P4
      - First-stage common mode 0.562 V at slow_cold and -20 C, above the
        0.45 to 0.55 V window.
      - minor
      - amp_loop prints the ratio of the second-stage pole pair to the
        crossover (pole_ratio).
-     - amp_loop, sign-off: POLE_COLD at slow_cold and -20 C, against 4,
-       listed as pending, and POLE_HOT at 105 C.
+     - amp_loop, sign-off: 3.995 at slow_cold and -20 C, against 4,
+       listed as pending, and 4.13 at 105 C.
    * - P5
      - convert ran at a relative tolerance of 1e-3 on the claim that it
        still resolves a tenth of an LSB.
@@ -248,10 +248,96 @@ it.  P7 to P9 were met while making the repairs.
 
 ``make crossings`` ran amp_loop, settle, startup and convert at the two
 ends of the range once at each crossing of ``signoff/crossings.toml``,
-outside CI, with the extracted amplifier.  The table below gives its
-figures.
+outside CI, with the extracted amplifier.  The table below gives the worst
+figure of each bench at each crossing, and the run ended ``SIGNOFF FAIL``
+on the one row that it missed.
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 12
+
+   * - Crossing
+     - Gain, dB
+     - DM margin, deg
+     - CM margin, deg
+     - Settling, mV
+     - Start-up, mV
+     - Codes, LSB
+     - Rows
+   * - slow_cold_high (ss, 1.32 V, -20 C, wcs)
+     - 83.4
+     - 68.0
+     - 86.5
+     - 0.007
+     - 3.0
+     - 1
+     - met
+   * - fast_hot_low (ff, 1.08 V, 105 C, bcs)
+     - 70.5
+     - 62.5
+     - 90.8
+     - 0.057
+     - 3.6
+     - 0
+     - met
+   * - slow_hot_low (ss, 1.08 V, 105 C, wcs)
+     - 73.1
+     - 67.6
+     - 84.6
+     - 0.043
+     - 8.2
+     - 1
+     - met
+   * - fast_cold_high (ff, 1.32 V, -20 C, bcs)
+     - 82.8
+     - 62.6
+     - 89.2
+     - 0.009
+     - 7.8
+     - 1
+     - met
+   * - slow_bcs_cold (ss, 1.08 V, -20 C, bcs)
+     - 79.2
+     - 64.1
+     - 59.4
+     - 0.054
+     - 1.1
+     - 0
+     - met
+   * - slow_bcs_hot (ss, 1.08 V, 105 C, bcs)
+     - 71.6
+     - 65.5
+     - 82.7
+     - 0.038
+     - 10.25
+     - 1
+     - start-up missed
+   * - fast_wcs_cold (ff, 1.32 V, -20 C, wcs)
+     - 82.7
+     - 65.2
+     - 91.2
+     - 0.007
+     - 4.9
+     - 1
+     - met
+   * - fast_wcs_hot (ff, 1.32 V, 105 C, wcs)
+     - 73.1
+     - 65.0
+     - 95.1
+     - 0.011
+     - 3.3
+     - 1
+     - met
+
+The start-up row misses by 0.25 mV at slow_bcs_hot.  Its cause was not
+looked into beyond the clock coupling of design failures, section 2.9,
+and the miss is listed on the pending list.  The
+gain at fast_hot_low keeps only 0.5 dB over the 70 dB row.  Two crossings
+repeat a locked corner at one temperature (slow_hot_low is slow_cold at
+105 C, fast_cold_high is fast_hot at -20 C), as the list of crossings
+names them, and give the same figures.  The amp_loop runs of this table
+judged the common modes by the bench's earlier window check, which
+stopped a run outside 50 mV, and every run passed it.
 
 5. Runs
 =======
@@ -269,7 +355,12 @@ amplifier of this release unless another source is named.
      - Result
    * - Sign-off
      - ``signoff run signoff/chordcycle.toml``, within ``.ci/run``
-     - ``SIGNOFF OPEN``.  SIGNOFF_RUNS
+     - ``SIGNOFF OPEN``.  201 bench runs (amp_loop, settle and startup
+       six each, convert 48, comparator_trip 45, amp_offset 60,
+       stage_gain 30) and the planted fault's six amp_loop runs.  Every
+       row of the amplifier and the converter is met except residue_error
+       and the stretch row, and the rows of the model, the controller and
+       the flow, which stand on the pending list.
    * - Drawn amplifier
      - ``signoff run signoff/ota.toml``
      - ``SIGNOFF PASS``: zero DRC errors, LVS match, the planted layout
@@ -278,7 +369,11 @@ amplifier of this release unless another source is named.
    * - Timed convert
      - ``signoff sim signoff/chordcycle.toml convert --corner typ
        --at vin_diff=0.1567383``
-     - TIMED_CONVERT
+     - 260 s of wall time at vin_diff = 0.1567383 V inside the CI run,
+       with eleven simulations sharing eight cores, and 178 s on the first
+       drawn amplifier with the machine partly loaded, against 123 s for
+       the schematic of the first cut alone.  The decision registers and
+       the equalizer add about 100 devices to the phases block.
    * - Tolerance comparison
      - convert at typ and vin_diff = 0.1567383 V, once at a relative
        tolerance of 1e-3 and once at 1e-4, both started from zero with
@@ -291,17 +386,28 @@ amplifier of this release unless another source is named.
    * - Mismatch
      - ``make mismatch``: convert at three seeds and at -0.4682617,
        0.0317383 and 0.4692383 V at typ
-     - MISMATCH_RESULT
+     - Untrimmed offset and gain error from a line through each draw's
+       three codes: +0.32 LSB and +0.102 % without mismatch, +11.65 LSB
+       and +0.106 % for seed 1, and -2.68 LSB and +0.102 % for seeds 2
+       and 3, which gave identical codes (29, 541, 990).  Why two seeds
+       gave the same codes was not looked into.  Worst: 11.65 LSB of
+       offset and 0.106 % of gain error.
    * - Switch resistance
      - ``make ron``
      - 989 ohm worst case from 0.35 to 0.85 V at ss, 1.08 V and -20 C, on
        the schematic of the first cut.
    * - Over-range
      - ``make overrange``
-     - OVERRANGE_RESULT
+     - Codes 0 and 1023 at -0.6 and +0.6 V at typ.  The rows that the
+       command prints for these inputs miss, since they judge against
+       ideal codes of -103 and 1126, so the target reads the codes.
    * - Demo
      - ``make demo``
-     - DEMO_RESULT
+     - A table of input, code and ideal code in 4 min of wall time and
+       14 CPU minutes beside two other runs, and no make error.  Codes
+       32, 288, 544, 801 and 993 at -0.4682617, -0.2182617, 0.0317383,
+       0.2817383 and 0.4692383 V, against ideal codes 32, 288, 544, 800
+       and 992.
    * - CI
      - ``bash .ci/run`` on a clean clone with an empty HOME
      - CI_RESULT

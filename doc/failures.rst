@@ -381,7 +381,7 @@ The sink replica, 5 % narrow to centre the schematic, then left the
 extracted outputs 4 to 17 mV low at every corner.  At 5 % wide the errors
 ran from -6.4 mV (fast_hot, -20 C) to +10.2 mV (slow_cold, 105 C), and a
 replica 3.5 % wide, interpolated between the two, centres that spread.  The
-sign-off gives at most STARTUP_CC mV.  Shielding the first-stage loop's
+sign-off gives at most 8.2 mV, at slow_cold and 105 C.  Shielding the first-stage loop's
 taps from the clock tracks is the lasting fix.
 
 2.10 amp_loop operating points on the drawn amplifier

@@ -56,15 +56,15 @@ model, which does not exist yet.
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
-| Amplifier DC differential gain, extracted | at least 70 dB | GAIN_CC | slow_cold, 105 C | met |
-| Amplifier DC differential gain, stretch, extracted | at least 78 dB | GAIN_CC | slow_cold, 105 C | missed, pending |
-| Differential-mode loop phase margin, extracted | at least 60 deg | DMPM_CC | fast_hot, -20 C | met |
-| Common-mode loop phase margin, worse loop, extracted | at least 50 deg | CMPM_CC | slow_cold, -20 C | met |
-| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | SETTLE_CC | SETTLE_WHERE | met |
-| Output common-mode error 5 us after the supply ramp | at most 10 mV | STARTUP_CC | STARTUP_WHERE | met |
+| Amplifier DC differential gain, extracted | at least 70 dB | 73.1 dB | slow_cold, 105 C | met |
+| Amplifier DC differential gain, stretch, extracted | at least 78 dB | 73.1 dB | slow_cold, 105 C | missed, pending |
+| Differential-mode loop phase margin, extracted | at least 60 deg | 62.6 deg | fast_hot, -20 C | met |
+| Common-mode loop phase margin, worse loop, extracted | at least 50 deg | 60.8 deg | slow_cold, -20 C | met |
+| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | 0.054 mV | slow_cold, -20 C | met |
+| Output common-mode error 5 us after the supply ramp | at most 10 mV | 8.2 mV | slow_cold, 105 C | met |
 | Sixteen DC inputs, typical corner | at most 4 LSB | 1 LSB | typ | met |
 | Sixteen DC inputs, every corner, with the controller | at most 4 LSB | 1 LSB, bench phases | typ | met with the bench's phases, controller pending |
-| Supply power while converting | at most 2.0 mW | POWER_CC | typ | met |
+| Supply power while converting | at most 2.0 mW | 0.496 mW | typ | met |
 | SNDR on the model, with mismatch | at least 56 dB | none | | pending, model not built |
 | SNDR on the model, stretch | at least 59 dB | none | | pending, model not built |
 | Input-referred noise on the model | at most 300 uV | none | | pending, model not built |
@@ -96,8 +96,7 @@ configuration, with limits from the error budget.
 ## 3. Use
 
 The main job converts five DC inputs at the typical corner and prints a
-table of input, code and ideal code. It takes about three minutes on five
-cores:
+table of input, code and ideal code, in about four minutes:
 
     make demo
 
