@@ -83,7 +83,8 @@ the other blocks are schematics.
      - rst presets the CMFB loops, convert starts at 0.4 us, a budget of
        200 CPU minutes checked against a timed run.
      - Timed convert with the extracted amplifier and the CI run
-       (section 5): CI_FIGURES, over the budget of 200.
+       (section 5): 24 min 58 s of wall time and 195 CPU minutes, within
+       the budget of 200.
    * - R7
      - Holding the switched-capacitor nodes at fixed voltages put devices
        in triode in the AC bench.
@@ -367,13 +368,13 @@ amplifier of this release unless another source is named.
        fault caught by LVS, and amp_dc_gain 73.5 dB at worst (slow_cold,
        105 C) on the amplifier alone.  The layout is 128.3 um by 286.5 um.
    * - Timed convert
-     - ``signoff sim signoff/chordcycle.toml convert --corner typ
-       --at vin_diff=0.1567383``
-     - 260 s of wall time at vin_diff = 0.1567383 V inside the CI run,
-       with eleven simulations sharing eight cores, and 178 s on the first
-       drawn amplifier with the machine partly loaded, against 123 s for
-       the schematic of the first cut alone.  The decision registers and
-       the equalizer add about 100 devices to the phases block.
+     - the convert runs of the CI run below, timed from each run's deck
+       to its log
+     - 160 s of wall time at vin_diff = 0.1567383 V inside the CI run on
+       eight cores, and 127 to 169 s (151 s on average) for the 48 convert
+       runs there, against 123 s for the schematic of the first cut alone.
+       The decision registers and the equalizer add about 100 devices to
+       the phases block.
    * - Tolerance comparison
      - convert at typ and vin_diff = 0.1567383 V, once at a relative
        tolerance of 1e-3 and once at 1e-4, both started from zero with
@@ -410,6 +411,13 @@ amplifier of this release unless another source is named.
        and 992.
    * - CI
      - ``bash .ci/run`` on a clean clone with an empty HOME
-     - CI_RESULT
+     - ``SIGNOFF OPEN`` for the converter, ``SIGNOFF PASS`` for the drawn
+       amplifier and 63 Python tests passed, with ``signoff/pending``
+       printed.  24 min 58 s of wall time and 195 CPU minutes on eight
+       cores, within the budget of 200.  A first clean clone, of the code
+       before amp_loop printed its common modes for rows and before the
+       compensation fault reached the layout, ran beside ``make
+       crossings`` on three more cores and took 42 min 34 s and 243 CPU
+       minutes.  It ended ``SIGNOFF FAIL`` on that fault.
 
 The model and the controller are not built, so no run here covers them.
