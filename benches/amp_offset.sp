@@ -7,7 +7,8 @@ amp_offset : input-referred offset of the residue amplifier
 * voltage between the amplifier inputs is the input-referred offset.  The
 * clocked transient that amp_loop runs for the sense-capacitor voltages
 * moves the common modes by under 0.4 mV at typ, so this bench leaves it out
-* and its CMFB fixtures hold the ideal balance.
+* and its CMFB fixtures hold the ideal balance.  The same state gives the
+* residue noise that the model draws.
 
 .include $ROOT/cells/stage.spice
 
@@ -22,7 +23,7 @@ Rrefp  refp_src  vrefp 20
 Rrefn  refn_src  vrefn 20
 Iref   0         iref  10u
 Rirf   iref      0     10meg
-Vinp   inp_src   0 0.6
+Vinp   inp_src   0 dc 0.6 ac 1
 Vinn   inn_src   0 0.6
 Rinp   inp_src   inp   1k
 Rinn   inn_src   inn   1k
@@ -107,5 +108,17 @@ end
 let amp_offset_mv = 1000*(v(amp_inp) - v(amp_inn))
 let first_offset_mv = 1000*(v(xs.xota.x1p) - v(xs.xota.x1n))
 print amp_offset_mv first_offset_mv cm_out cm_first
+
+* ------------------------------------------------------------------------------
+* Residue noise, amplify state
+* ------------------------------------------------------------------------------
+* The noise of the residue between the outputs, from the amplifier and the
+* switches in the loop, for the model.  The fixtures' inductors are open
+* at every frequency of the sweep, so the loop closes through the banks.
+* ngspice has no periodic noise analysis, so this is an estimate.
+noise v(outp, outn) vinp dec 20 1k 100g
+setplot noise2
+let amp_noise_uv = 1e6*onoise_total
+print amp_noise_uv
 .endc
 .end

@@ -143,5 +143,19 @@ let gain            = (second_residue - first_residue)/(second_input - first_inp
 let gain_error_pct  = 100*(gain/2 - 1)
 let ratio_error_pct = 100*(gain - 2)
 print first_input second_input first_residue second_residue gain gain_error_pct ratio_error_pct
+
+* ------------------------------------------------------------------------------
+* Residue error at the sampling instant
+* ------------------------------------------------------------------------------
+* In the converter the other bank's top plates open about 95 ns after the
+* amplify phase starts.  The error there, over the whole step from the
+* reset tie, is the share of the residue step that the model leaves
+* unsettled.
+let start_at    = first_sample + 2e-9
+let sampling_at = first_sample + 97.5e-9
+meas tran start_residue    find residue at=$&start_at
+meas tran sampled_residue  find residue at=$&sampling_at
+let settling_fraction = (first_residue - sampled_residue)/(first_residue - start_residue)
+print settling_fraction
 .endc
 .end

@@ -1,0 +1,106 @@
+# ==============================================================================
+# bench.py : model parameters from block runs, SNDR and noise
+# ==============================================================================
+"""The model's command bench.  At the corner and mismatch sample that signoff
+gives, it runs the block benches, builds the parameters, converts a -1 dBFS
+sine near 250 kHz and prints sndr_db and noise_uv.  Noise comes from .noise
+and kT/C, an estimate, since ngspice has no periodic noise analysis."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import blocks
+from .converter import Parameters, convert
+from .converter import input_noise
+from .raw import RawError, read_raw
+from .spectrum import coherent_sine, largest_prime_below, sndr_db
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+RATE        = 500e3       # conversions per second
+POINTS      = 4096
+LEVEL_DBFS  = -1.0        # clear of the untrimmed offset
+FULL_SCALE  = 1.0         # V peak to peak, differential
+CYCLES      = largest_prime_below(POINTS // 2 - 1)   # bin 2039, 248.9 kHz
+
+
+# ------------------------------------------------------------------------------
+# Parameters from block runs
+# ------------------------------------------------------------------------------
+
+def tracking_delays(raw_path, source, capacitance):
+    """Delay of one side against its level: the source charges both
+    capacitors, each through its own switch."""
+    vectors = read_raw(raw_path)
+    try:
+        levels, resistance = vectors["v(level)"], vectors["resistance"]
+    except KeyError as error:
+        raise RawError(f"{raw_path}: no vector {error.args[0]}") from error
+    if np.any(resistance <= 0) or not np.all(np.isfinite(resistance)):
+        raise RawError(f"{raw_path}: switch resistance not positive")
+    delays = source * capacitance + resistance * capacitance / 2
+    return list(zip(levels.tolist(), delays.tolist()))
+
+
+def block_parameters():
+    trip, _ = blocks.run("comparator_trip", ["trip_hi_mv", "trip_lo_mv"])
+    amplifier, _ = blocks.run("amp_offset", ["amp_offset_mv", "amp_noise_uv"])
+    stage, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
+    tracking, folder = blocks.run("tracking", ["sample_noise_uv", "source_ohm", "reference_v"])
+
+    gain = stage["gain"]
+    sample_noise = tracking["sample_noise_uv"] * 1e-6
+    amp_noise = amplifier["amp_noise_uv"] * 1e-6
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    # kT/C of one side gives the sampling capacitance the noise sees.
+    capacitance = 2 * 1.380649e-23 * temperature / sample_noise ** 2
+
+    return Parameters(
+        reference      = tracking["reference_v"],
+        gain           = gain,
+        dac_fraction   = (gain - 1) / gain,
+        trip_high      = trip["trip_hi_mv"] * 1e-3,
+        trip_low       = trip["trip_lo_mv"] * 1e-3,
+        amp_offset     = amplifier["amp_offset_mv"] * 1e-3,
+        settling       = stage["settling_fraction"],
+        sample_noise   = sample_noise,
+        residue_noise  = (amp_noise ** 2 + sample_noise ** 2) ** 0.5,
+        tracking_delay = tracking_delays(folder / "tracking.raw", tracking["source_ohm"], capacitance),
+    )
+
+
+# ------------------------------------------------------------------------------
+# Sine record
+# ------------------------------------------------------------------------------
+
+def sine_codes(parameters, seed):
+    amplitude = FULL_SCALE / 2 * 10 ** (LEVEL_DBFS / 20)
+    levels, slopes = coherent_sine(POINTS, CYCLES, amplitude, RATE)
+    generator = np.random.default_rng(seed)
+    return np.array([convert(parameters, level, slope, generator)[0] for level, slope in zip(levels, slopes)])
+
+
+def main():
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    try:
+        parameters = block_parameters()
+    except (blocks.BlockError, RawError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in vars(parameters).items():
+        if name != "tracking_delay":
+            print(f"parameter {name} {value:.6g}")
+
+    codes = sine_codes(parameters, seed)
+    print(f"sndr_db = {sndr_db(codes, CYCLES):.3f}")
+    print(f"noise_uv = {1e6 * input_noise(parameters):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
