@@ -81,6 +81,9 @@ Lfn    outn       amp_inp     1g
 Lfo    fix_out    gate_out    1g
 Lff    fix_first  gate_first  1g
 
+* Charge that bank B would trap, each side over Cs + Cf, Cs equal to Cf
+Bheld  held 0 v = ((v(xs.xbb.cs_p) + v(xs.xbb.cf_p))/2 - v(xs.xbb.top_p)) - ((v(xs.xbb.cs_n) + v(xs.xbb.cf_n))/2 - v(xs.xbb.top_n))
+
 .control
 set num_threads=1
 
@@ -112,11 +115,14 @@ print amp_offset_mv first_offset_mv cm_out cm_first
 * ------------------------------------------------------------------------------
 * Residue noise, amplify state
 * ------------------------------------------------------------------------------
-* The noise of the residue between the outputs, from the amplifier and the
-* switches in the loop, for the model.  The fixtures' inductors are open
-* at every frequency of the sweep, so the loop closes through the banks.
-* ngspice has no periodic noise analysis, so this is an estimate.
-noise v(outp, outn) vinp dec 20 1k 100g
+* The noise of the residue as bank B holds it, from the amplifier, the
+* switches in the loop and bank B's own switches, for the model.  The
+* fixtures' inductors are open at every frequency of the sweep, so the loop
+* closes through the banks.  The sweep starts at the conversion rate, since
+* the summing node floats in this state and its leakage noise rises without
+* limit toward DC, while the converter ties it every conversion.  ngspice
+* has no periodic noise analysis, so this is an estimate.
+noise v(held) vinp dec 20 500k 100g
 setplot noise2
 let amp_noise_uv = 1e6*onoise_total
 print amp_noise_uv

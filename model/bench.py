@@ -45,13 +45,19 @@ def tracking_delays(raw_path, source, capacitance):
     return list(zip(levels.tolist(), delays.tolist()))
 
 
-def block_parameters():
+def block_parameters(stage=True, ratio=None):
+    """Parameters from the block benches.  Without the stage bench, as in
+    convert, the gain comes from the capacitor ratio given and the residue
+    is taken as settled."""
     trip, _ = blocks.run("comparator_trip", ["trip_hi_mv", "trip_lo_mv"])
     amplifier, _ = blocks.run("amp_offset", ["amp_offset_mv", "amp_noise_uv"])
-    stage, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
     tracking, folder = blocks.run("tracking", ["sample_noise_uv", "source_ohm", "reference_v"])
+    if stage:
+        figures, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
+        gain, settling = figures["gain"], figures["settling_fraction"]
+    else:
+        gain, settling = 1 + ratio, 0.0
 
-    gain = stage["gain"]
     sample_noise = tracking["sample_noise_uv"] * 1e-6
     amp_noise = amplifier["amp_noise_uv"] * 1e-6
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -66,9 +72,9 @@ def block_parameters():
         trip_high      = trip["trip_hi_mv"] * 1e-3,
         trip_low       = trip["trip_lo_mv"] * 1e-3,
         amp_offset     = amplifier["amp_offset_mv"] * 1e-3,
-        settling       = stage["settling_fraction"],
+        settling       = settling,
         sample_noise   = sample_noise,
-        residue_noise  = (amp_noise ** 2 + sample_noise ** 2) ** 0.5,
+        residue_noise  = amp_noise,
         tracking_delay = tracking_delays(folder / "tracking.raw", tracking["source_ohm"], capacitance),
     )
 
@@ -88,7 +94,7 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
         parameters = block_parameters()
-    except (blocks.BlockError, RawError) as error:
+    except (KeyError, ValueError, blocks.BlockError, RawError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

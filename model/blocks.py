@@ -26,23 +26,33 @@ def environment():
 
 
 def deck(bench, header, netlist):
-    """The bench's own deck behind the corner's header and the cells."""
+    """The bench's own deck behind the corner's header and the cells.
+
+    The header is copied in, so the deck alone names its corner, seed and
+    parameters, as the decks that signoff writes do.
+    """
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
+    return "\n".join([lines[0], header.read_text().rstrip(), f".include {netlist}", *body, ""])
+
+
+def simulate(bench, work, deck_name="deck.sp", log_name="ngspice.log"):
+    """One ngspice run of a bench in `work`; its standard output."""
+    header, netlist, _ = environment()
+    work.mkdir(parents=True, exist_ok=True)
+    (work / deck_name).write_text(deck(bench, header, netlist))
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True)
+    (work / log_name).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BlockError(f"{bench}: ngspice exited with {result.returncode}, see {work / log_name}")
+    return result.stdout
 
 
 def run(bench, names):
     """Figures named by `names` from one run of a bench, in its own folder."""
-    header, netlist, folder = environment()
-    work = folder / bench
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck(bench, header, netlist))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    (work / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BlockError(f"{bench}: ngspice exited with {result.returncode}, see {work / 'run.log'}")
+    work = environment()[2] / bench
+    output = simulate(bench, work)
     try:
-        return read_figures(result.stdout, names), work
+        return read_figures(output, names), work
     except RawError as error:
-        raise BlockError(f"{bench}: {error}, see {work / 'run.log'}") from error
+        raise BlockError(f"{bench}: {error}, see {work / 'ngspice.log'}") from error

@@ -39,7 +39,7 @@ class Parameters:
     amp_offset:       float = 0.0       # amp_inp above amp_inn at balance, V
     settling:         float = 0.0       # residue error at the sampling instant over the step
     sample_noise:     float = 0.0       # rms of the sampled input, kT/C and switch, V
-    residue_noise:    float = 0.0       # rms added to each residue, amplifier and kT/C, V
+    residue_noise:    float = 0.0       # rms of each residue as held, amplifier and kT/C, V
     tracking_delay:   list = field(default_factory=list)   # (level V, delay s) per side
     common_mode:      float = 0.6       # input common mode, V
 

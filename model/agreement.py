@@ -1,0 +1,49 @@
+# ==============================================================================
+# agreement.py : convert on transistors, then the model, same input
+# ==============================================================================
+"""The convert bench.  The whole converter runs on transistors, then the
+short block benches at the same corner and sample give the model its
+parameters, and the model converts the same input.  model_difference_lsb is
+the difference of the two codes."""
+
+import os
+import re
+import sys
+
+from . import blocks
+from .bench import block_parameters
+from .converter import convert
+from .raw import RawError, read_figures
+
+# Cs and Cf of the positive side, from the bank's netlist
+CAPACITOR = re.compile(r"(?im)^\s*XC([SF])P\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u")
+
+
+def capacitor_ratio(netlist):
+    """Cs/Cf by drawn area from the bank in the simulated netlist."""
+    found = {kind: float(w) * float(l) for kind, w, l in CAPACITOR.findall(netlist.read_text())}
+    if set(found) != {"S", "F"}:
+        raise RawError(f"{netlist}: no Cs and Cf of the bank")
+    return found["S"] / found["F"]
+
+
+def main():
+    try:
+        vin = float(os.environ["SIGNOFF_VIN_DIFF"])
+        _, netlist, folder = blocks.environment()
+        output = blocks.simulate("convert", folder, "run.sp", "run.log")
+        print(output)
+        code = read_figures(output, ["code"])["code"]
+        parameters = block_parameters(stage=False, ratio=capacitor_ratio(netlist))
+    except (KeyError, ValueError, blocks.BlockError, RawError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+
+    model_code = convert(parameters, vin)[0]
+    print(f"model_code = {model_code}")
+    print(f"model_difference_lsb = {abs(model_code - code):g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
