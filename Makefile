@@ -17,7 +17,7 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test layout layout-plot signoff pytest demo ron overrange mismatch crossings budget clean
+.PHONY: all test layout layout-plot signoff pytest flow demo ron overrange mismatch crossings budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -50,6 +50,14 @@ layout:
 
 layout-plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
+
+# ------------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+# Prints the routed controller's worst slacks and route violations.
+flow:
+	$(PYTHON) flow/run.py
 
 # ------------------------------------------------------------------------------
 # Main job and longer runs, outside CI
