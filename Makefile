@@ -106,6 +106,17 @@ crossings: layout
 	{ $(SIGNOFF) run signoff/crossings.toml -j $(JOBS); echo $$? > build/crossings.status; } | tee build/crossings.log
 	@exit $$(cat build/crossings.status)
 
+# Records too long for CI, on the model: the model bench at every corner,
+# nominal and with mismatch, writes its parameters, and the records read
+# them for linearity, spectra and the untrimmed offset and gain error.
+RECORD_SAMPLES ?= 10
+
+records: layout
+	mkdir -p build
+	-$(SIGNOFF) sim signoff/chordcycle.toml model -j $(JOBS) --samples $(RECORD_SAMPLES) --out build/records \
+	    > build/records_sim.log
+	$(PYTHON) -m model.records build/records/spec/model --plots doc/plots | tee build/records.txt
+
 ron: doc/plots/ron.png
 
 doc/plots/ron.png: benches/ron.sp cells/tgate.spice scripts/plot_ron.py

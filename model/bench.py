@@ -6,8 +6,10 @@ gives, it runs the block benches, builds the parameters, converts a -1 dBFS
 sine near 250 kHz and prints sndr_db and noise_uv.  Noise comes from .noise
 and kT/C, an estimate, since ngspice has no periodic noise analysis."""
 
+import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -101,6 +103,8 @@ def main():
     for name, value in vars(parameters).items():
         if name != "tracking_delay":
             print(f"parameter {name} {value:.6g}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / "parameters.json").write_text(json.dumps(vars(parameters), indent=1) + "\n")
 
     codes = sine_codes(parameters, seed)
     print(f"sndr_db = {sndr_db(codes, CYCLES):.3f}")
