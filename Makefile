@@ -17,7 +17,7 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test layout layout-plot signoff pytest demo ron overrange mismatch crossings budget clean
+.PHONY: all test layout layout-plot signoff pytest controller-bench demo ron overrange mismatch crossings budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -37,6 +37,10 @@ signoff:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The controller's self-checking bench and reset test, in Icarus
+controller-bench:
+	$(PYTHON) tests/controller_bench.py
 
 # ------------------------------------------------------------------------------
 # Layout
