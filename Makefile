@@ -5,6 +5,8 @@
 PYTHON      ?= python3
 SIGNOFF     ?= signoff
 KLAYOUT     ?= klayout
+IVERILOG    ?= iverilog
+CONTROLLER  := build/controller/controller.vvp
 CONFIGS     := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 DEMO_INPUTS := -0.4682617,-0.2182617,0.0317383,0.2817383,0.4692383
 comma       := ,
@@ -17,7 +19,7 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test layout layout-plot signoff pytest demo ron overrange mismatch crossings budget clean
+.PHONY: all test layout layout-plot controller signoff pytest demo ron overrange mismatch crossings budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -25,7 +27,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 all: test
 
-test: layout signoff pytest
+test: layout controller signoff pytest
 
 # Every configuration is run whole.  The command's last line is its verdict.
 signoff:
@@ -52,12 +54,23 @@ layout-plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
 
 # ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+
+# convert runs the compiled controller through d_cosim.
+controller: $(CONTROLLER)
+
+$(CONTROLLER): rtl/controller.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
 # Main job and longer runs, outside CI
 # ------------------------------------------------------------------------------
 
 # The command's own status judges every row of convert, model_agreement too,
 # so the target reads the codes and fails only when a conversion gave none.
-demo:
+demo: $(CONTROLLER)
 	@mkdir -p build
 	@$(MAKE) --no-print-directory -s layout > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@echo "converting $(DEMO_INPUTS) V at the typical corner"
@@ -71,7 +84,7 @@ demo:
 # Both rows judge against an ideal code beyond the range, so the command's
 # own status fails here.  The target reads the codes themselves, and a run
 # that prints no code fails it.
-overrange: layout
+overrange: layout $(CONTROLLER)
 	mkdir -p build
 	$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ --at vin_diff=-0.6,0.6 | tee build/overrange.log
 	grep -q "vin_diff=-0.6:.* code=0," build/overrange.log
@@ -83,7 +96,7 @@ overrange: layout
 # input without mismatch and judges the typical rows, and model_agreement
 # has no figure until the model exists, so its status is not the verdict.
 # The measurement fails when any run gave no code.
-mismatch: layout
+mismatch: layout $(CONTROLLER)
 	mkdir -p build
 	-$(SIGNOFF) sim signoff/chordcycle.toml convert --corner typ -j $(JOBS) --out build/mismatch \
 	    --samples $(MISMATCH_SAMPLES) --at vin_diff=$(MISMATCH_INPUTS) | tee build/mismatch.log
@@ -93,7 +106,7 @@ mismatch: layout
 
 # Each block's bench at the crossings of process, supply, temperature and
 # passives.  Its own configuration stays out of CONFIGS, so CI never runs it.
-crossings: layout
+crossings: layout $(CONTROLLER)
 	mkdir -p build
 	{ $(SIGNOFF) run signoff/crossings.toml -j $(JOBS); echo $$? > build/crossings.status; } | tee build/crossings.log
 	@exit $$(cat build/crossings.status)

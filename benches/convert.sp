@@ -2,11 +2,14 @@ convert : whole converter, one DC input a run
 * ==============================================================================
 * convert.sp : one conversion of a DC input on transistors
 * ==============================================================================
-* Clocks, track and rst come from the bench as PWL sources with 0.5 ns
-* edges through 100 ohm.  rst holds the converter idle with bank A tracking
-* until 250 ns, and the conversion runs from h0 at 400 ns to h19, which ends
-* at 2.4 us.  Decision i is strobed at the end of half period 9 + i and
-* read 20 ns into the next one.
+* Clocks and rst come from the bench as PWL sources with 0.5 ns edges
+* through 100 ohm.  rst holds the converter idle with bank A tracking until
+* 250 ns, and the conversion runs from h0 at 400 ns to h19, which ends at
+* 2.4 us.  Decision i is strobed at the end of half period 9 + i and read
+* 20 ns into the next one.  The controller of rtl/controller.sv runs in
+* Icarus through d_cosim.  It drives track, low from the clk2 edge that ends
+* h9 (1398 ns) to the one that ends h19, and loads the code with valid at
+* the clk1 edge that ends h0 of the next conversion (2498 ns).
 
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/chordcycle.spice
@@ -23,7 +26,9 @@ convert : whole converter, one DC input a run
 
 * At fast_hot and -0.2807617 V the default truncation tolerance (trtol=7)
 * stopped the transient at 2.298 us with a time step of 1e-21 s.  The
-* tighter trtol of 5 passes there and costs about 1 % of CPU time.
+* tighter trtol of 5 passes there and costs about 1 % of CPU time.  With
+* XSPICE devices present ngspice lowers trtol to 1 unless xtrtol is set,
+* so the control section sets xtrtol to the same 5.
 .option trtol=5
 
 .param start     = 400n
@@ -60,11 +65,29 @@ Rinn   inn_src   vinn 1k
 Vclk1  clk1_src  0 pulse(0 {vddd} 2n   0.5n 0.5n 95.5n 200n)
 Vclk2  clk2_src  0 pulse(0 {vddd} 102n 0.5n 0.5n 95.5n 200n)
 Vrst   rst_src   0 pwl(0 {vddd} 250n {vddd} 250.5n 0)
-Vtrack trk_src   0 pwl(0 {vddd} 1350n {vddd} 1350.5n 0)
 Rclk1  clk1_src  clk1  100
 Rclk2  clk2_src  clk2  100
 Rrst   rst_src   rst   100
-Rtrack trk_src   track 100
+
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
+* The input bridges and d_cosim keep their default 1 ns delays, 2 ns of
+* clock to output for the controller in all.  track then crosses half of
+* vddd about 2.5 ns after its clk2 edge, about 3 ns ahead of the rise of
+* main1 that loads the track registers of the phases block.
+Alogic_in   [rst clk1 clk2 hi lo] [rst_d clk1_d clk2_d hi_d lo_d] logic_in
+Acontroller [rst_d clk1_d clk2_d hi_d lo_d]
++           [track_d valid_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++           controller
+Alogic_out  [track_d valid_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++           [trk_src valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++           logic_out
+Rtrack      trk_src track 100
+
+.model logic_in   adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
+.model logic_out  dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.5n t_fall=0.5n
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller/controller.vvp"] delay=1n
 
 * ------------------------------------------------------------------------------
 * Converter
@@ -73,22 +96,54 @@ XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 
 .control
 set num_threads=1
+set xtrtol=5
 save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) v(xdut.a_topvcm) v(xdut.b_topvcm) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
-tran 1n 2.43u
+save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 1n 2.51u
 
 * A transient cut short by a time-step failure prints no figure, since the
 * reads past its end would find nothing and leave earlier values standing.
 let stop_time = time[length(time) - 1]
-if stop_time lt 2.429e-6
+if stop_time lt 2.509e-6
   echo convert: the transient stopped at $&stop_time s, so no figure is printed
   quit
 end
 
 * ------------------------------------------------------------------------------
-* Decisions and code
+* Code from the controller
 * ------------------------------------------------------------------------------
-let high_sum = 0
-let low_sum  = 0
+* The code is read 2 ns after valid rises.  A bit the controller left
+* unknown sits at half of vddd on its bridge, and then no figure is printed.
+let logic_level = 0.5*v(vddd)[0]
+let valid_time  = -1
+meas tran valid_time when v(valid)=$&logic_level rise=1 td=$&start_value
+if valid_time lt start_value
+  echo convert: valid never rose, so no figure is printed
+  quit
+end
+let code_time = valid_time + 2e-9
+let code      = 0
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let bit_level = -1
+  meas tran bit_level find v(code$bit) at=$&code_time
+  if bit_level gt 0.25*v(vddd)[0] and bit_level lt 0.75*v(vddd)[0]
+    echo convert: code bit $bit is unknown, so no figure is printed
+    quit
+  end
+  if bit_level lt 0
+    echo convert: code bit $bit was not read, so no figure is printed
+    quit
+  end
+  let code = code + (bit_level gt logic_level)*2^$bit
+  unlet bit_level
+end
+let lsb            = 1/1024
+let ideal_code     = floor((vin_diff_value + 0.5)/lsb)
+let code_error_lsb = abs(code - ideal_code)
+
+* ------------------------------------------------------------------------------
+* Decisions
+* ------------------------------------------------------------------------------
 let decision = 0*unitvec(11)
 let i = 1
 while i <= 10
@@ -97,16 +152,10 @@ while i <= 10
   meas tran lo_level find v(lo) at=$&read_time
   let high_bit = hi_level gt 0.5*v(vddd)[0]
   let low_bit  = lo_level gt 0.5*v(vddd)[0]
-  let high_sum = high_sum + high_bit * 2^(10 - i)
-  let low_sum  = low_sum  + low_bit * 2^(10 - i)
   let decision[i] = high_bit + low_bit - 1
   unlet hi_level lo_level
   let i = i + 1
 end
-let code           = floor((high_sum + low_sum + 1)/2)
-let lsb            = 1/1024
-let ideal_code     = floor((vin_diff_value + 0.5)/lsb)
-let code_error_lsb = abs(code - ideal_code)
 
 * ------------------------------------------------------------------------------
 * Residue error at each sampling instant
