@@ -74,8 +74,11 @@ Rrst   rst_src   rst   100
 * ------------------------------------------------------------------------------
 * The input bridges and d_cosim keep their default 1 ns delays, 2 ns of
 * clock to output for the controller in all.  track then crosses half of
-* vddd about 2.5 ns after its clk2 edge, about 3 ns ahead of the rise of
-* main1 that loads the track registers of the phases block.
+* vddd about 2.3 ns after its clk2 edge at 1398 ns, and the NOR that takes
+* it into the track registers of the phases block settles 1.8 to 2.0 ns
+* ahead of the rise of main1 that loads them.  The bridges delay the clocks
+* and hi and lo alike, so the controller records each decision as it stood
+* at its clock edge, 0.4 to 0.8 ns before the next strobe rises.
 Alogic_in   [rst clk1 clk2 hi lo] [rst_d clk1_d clk2_d hi_d lo_d] logic_in
 Acontroller [rst_d clk1_d clk2_d hi_d lo_d]
 +           [track_d valid_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
