@@ -167,7 +167,8 @@ def plot_spectrum(spectra, path):
     frequency = np.arange(POINTS // 2 + 1) * RATE / POINTS / 1e3
     for name, codes in spectra.items():
         power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-        axis.plot(frequency, 10 * np.log10(power / power.max()), linewidth=0.6, label=name)
+        level = 10 * np.log10(np.maximum(power / power.max(), 1e-20))
+        axis.plot(frequency, level, linewidth=0.6, label=name)
     axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("power (dB from the sine)")
     axis.set_title(f"Model, {LEVEL_DBFS:g} dBFS sine in bin {CYCLES}, {POINTS} points", fontsize=9)
