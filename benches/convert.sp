@@ -4,12 +4,13 @@ convert : whole converter, one DC input a run
 * ==============================================================================
 * Clocks and rst come from the bench as PWL sources with 0.5 ns edges
 * through 100 ohm.  rst holds the converter idle with bank A tracking until
-* 250 ns, and the conversion runs from h0 at 400 ns to h19, which ends at
-* 2.4 us.  Decision i is strobed at the end of half period 9 + i and read
-* 20 ns into the next one.  The controller of rtl/controller.sv runs in
-* Icarus through d_cosim.  It drives track, low from the clk2 edge that ends
-* h9 (1398 ns) to the one that ends h19, and loads the code with valid at
-* the clk1 edge that ends h0 of the next conversion (2498 ns).
+* 250 ns.  The controller of rtl/controller.sv runs in Icarus through
+* d_cosim and starts the first conversion after reset at h8 (400 ns), so h10
+* starts at 600 ns and h19 ends at 1.6 us.  Decision i is strobed at the end
+* of half period 9 + i and read 20 ns into the next one.  The controller
+* drives track low from the clk2 edge that ends h9 (598 ns) to the one that
+* ends h19, and loads the code with valid at the clk1 edge that ends h0 of
+* the next conversion (1698 ns).
 
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/chordcycle.spice
@@ -31,11 +32,11 @@ convert : whole converter, one DC input a run
 * so the control section sets xtrtol to the same 5.
 .option trtol=5
 
-.param start     = 400n
+.param h10_start = 600n
 .param half      = 100n
 .param vin_cm    = 0.6
 .csparam vin_diff_value = {vin_diff}
-.csparam start_value    = {start}
+.csparam h10_value      = {h10_start}
 .csparam half_value     = {half}
 
 * ------------------------------------------------------------------------------
@@ -74,7 +75,7 @@ Rrst   rst_src   rst   100
 * ------------------------------------------------------------------------------
 * The input bridges and d_cosim keep their default 1 ns delays, 2 ns of
 * clock to output for the controller in all.  track then crosses half of
-* vddd about 2.3 ns after its clk2 edge at 1398 ns, and the NOR that takes
+* vddd about 2.3 ns after the clk2 edge that ends h9, and the NOR that takes
 * it into the track registers of the phases block settles 1.8 to 2.0 ns
 * ahead of the rise of main1 that loads them.  The bridges delay the clocks
 * and hi and lo alike, so the controller records each decision as it stood
@@ -102,12 +103,12 @@ set num_threads=1
 set xtrtol=5
 save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) v(xdut.a_topvcm) v(xdut.b_topvcm) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 2.51u
+tran 1n 1.71u
 
 * A transient cut short by a time-step failure prints no figure, since the
 * reads past its end would find nothing and leave earlier values standing.
 let stop_time = time[length(time) - 1]
-if stop_time lt 2.509e-6
+if stop_time lt 1.709e-6
   echo convert: the transient stopped at $&stop_time s, so no figure is printed
   quit
 end
@@ -119,8 +120,8 @@ end
 * unknown sits at half of vddd on its bridge, and then no figure is printed.
 let logic_level = 0.5*v(vddd)[0]
 let valid_time  = -1
-meas tran valid_time when v(valid)=$&logic_level rise=1 td=$&start_value
-if valid_time lt start_value
+meas tran valid_time when v(valid)=$&logic_level rise=1 td=$&h10_value
+if valid_time lt h10_value
   echo convert: valid never rose, so no figure is printed
   quit
 end
@@ -150,7 +151,7 @@ let code_error_lsb = abs(code - ideal_code)
 let decision = 0*unitvec(11)
 let i = 1
 while i <= 10
-  let read_time = start_value + (10 + i)*half_value + 20e-9
+  let read_time = h10_value + i*half_value + 20e-9
   meas tran hi_level find v(hi) at=$&read_time
   meas tran lo_level find v(lo) at=$&read_time
   let high_bit = hi_level gt 0.5*v(vddd)[0]
@@ -180,7 +181,7 @@ let sampled      = 0*unitvec(10)
 let sampled[0]   = vin_diff_value
 let k = 1
 while k <= 9
-  let search_from = start_value + (10 + k)*half_value + 50e-9
+  let search_from = h10_value + k*half_value + 50e-9
   let sample_time = -1
   if k % 2 eq 1
     meas tran sample_time when v(xdut.b_topvcm)=$&switch_level fall=1 td=$&search_from
@@ -217,8 +218,8 @@ let summing = v(xdut.amp_inp) - v(xdut.amp_inn)
 let summing_step_mv = 0
 let i = 1
 while i <= 9
-  let before = start_value + (10 + i)*half_value - 3e-9
-  let after  = start_value + (10 + i)*half_value + 0.5e-9
+  let before = h10_value + i*half_value - 3e-9
+  let after  = h10_value + i*half_value + 0.5e-9
   meas tran summing_before find summing at=$&before
   meas tran summing_after  find summing at=$&after
   let step = 1000*abs(summing_after - summing_before)
@@ -230,11 +231,14 @@ while i <= 9
 end
 
 * ------------------------------------------------------------------------------
-* Power over the conversion
+* Power while converting
 * ------------------------------------------------------------------------------
+* Averaged over h10 to h19, the half of a conversion in which the amplifier
+* and the comparators work.  In tracking the amplifier sits in its reset tie
+* at the same bias.
 let delivered = -v(vdd)*i(vdd) - v(vddd)*i(vddd) - v(refp_src)*i(vrefp) - v(refn_src)*i(vrefn) + v(iref)*10e-6
-let from_time = start_value
-let to_time   = start_value + 20*half_value
+let from_time = h10_value
+let to_time   = h10_value + 10*half_value
 meas tran power_w avg delivered from=$&from_time to=$&to_time
 let power_mw = 1000*power_w
 

@@ -25,18 +25,20 @@ module controller (
     // -------------------------------------------------------------------------
     // Period count, end of each odd half period
     // -------------------------------------------------------------------------
-    // Reset leaves the count at the last period, so the first edge after
-    // reset starts half period h0. track falls as h9 ends, between the
-    // register loads of the phases block at the starts of h9 and h10.
-    // armed is set once the first decision of a conversion is recorded, so
-    // the partial conversion that follows reset never raises valid.
+    // Reset leaves the count in period 3, so the first falling clk2 edge
+    // after reset starts h8. Bank A tracks the input throughout reset, and
+    // the phases block holds the amplifier's inputs for two main phases after
+    // it, until h10 starts, so the first conversion needs no more tracking.
+    // track falls as h9 ends, between the register loads of the phases block
+    // at the starts of h9 and h10. armed is set as the first decision of a
+    // conversion is recorded, so valid never rises before a whole conversion.
     logic [3:0] period;
     logic       track;
     logic       armed;
 
     always_ff @(negedge clk2 or posedge rst) begin
         if (rst) begin
-            period <= 4'd9;
+            period <= 4'd3;
             track  <= 1'b1;
             armed  <= 1'b0;
         end else begin

@@ -156,7 +156,8 @@ module controller_bench;
         for (int k = 0; k < count; k++)
             failed[k] = 1'b0;
 
-        // Reset released in clk1's high phase, so h0 starts at 598 ns
+        // Reset released in clk1's high phase, so the first conversion
+        // starts at h8, at 598 ns
         rst = 1'b1;
         hi  = 1'b0;
         lo  = 1'b0;
@@ -165,7 +166,7 @@ module controller_bench;
 
         // The last conversion only presents decision 10 and reads the code
         for (int conversion = 0; conversion <= count; conversion++) begin
-            for (int half = 0; half < 20; half++) begin
+            for (int half = (conversion == 0) ? 8 : 0; half < 20; half++) begin
                 if (conversion == count && half > 3)
                     break;
                 #(COMPARATOR) decide(conversion, half);

@@ -77,9 +77,10 @@ module controller_reset;
         end
     endtask
 
+    // The first conversion after reset starts at h8.
     task automatic conversions(input int count);
         for (int conversion = 0; conversion < count; conversion++)
-            for (half = 0; half < 20; half++) begin
+            for (half = (conversion == 0) ? 8 : 0; half < 20; half++) begin
                 #(SETTLE) decide();
                 if (half % 2 == 0)
                     @(negedge clk1);
