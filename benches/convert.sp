@@ -103,6 +103,7 @@ set num_threads=1
 set xtrtol=5
 save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) v(xdut.a_topvcm) v(xdut.b_topvcm) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vrefp) v(vrefn) v(xdut.thp) v(xdut.thn)
 tran 1n 1.71u
 
 * A transient cut short by a time-step failure prints no figure, since the
@@ -242,6 +243,16 @@ let to_time   = h10_value + 10*half_value
 meas tran power_w avg delivered from=$&from_time to=$&to_time
 let power_mw = 1000*power_w
 
-print code ideal_code code_error_lsb power_mw summing_step_mv residue_error_mv
+* ------------------------------------------------------------------------------
+* Reference and comparator thresholds for the model
+* ------------------------------------------------------------------------------
+* Both are averaged over the same half periods at the pins of the DAC and
+* the comparators.
+let reference = v(vrefp) - v(vrefn)
+let threshold = v(xdut.thp) - v(xdut.thn)
+meas tran reference_v avg reference from=$&from_time to=$&to_time
+meas tran threshold_v avg threshold from=$&from_time to=$&to_time
+
+print code ideal_code code_error_lsb power_mw summing_step_mv residue_error_mv reference_v threshold_v
 .endc
 .end

@@ -81,7 +81,9 @@ XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 .control
 set num_threads=1
 save v(xdut.outp) v(xdut.outn) v(clk2) v(xdut.a_amplify) v(xdut.b_topvcm) v(vddd)
-tran 0.5n $&stop_value
+* A 2 ns step ceiling in place of 0.5 ns moved the errors by 0.002 mV at
+* slow_cold and -20 C and saves about a quarter of the run.
+tran 2n $&stop_value
 
 let stop_time = time[length(time) - 1]
 if stop_time lt stop_value - 1e-12

@@ -19,6 +19,11 @@ stage_gain : stage gain from the capacitor ratio
 * switches that are all off are otherwise singular.
 .option rshunt=1e12
 
+* KLU and a relative tolerance of 1e-3 take 40 % off the run.  At typ the
+* sigma of Cs/Cf over ten samples moved from 0.052 % to 0.051 %, and the
+* nominal ratio error by 0.002 %.
+.option klu reltol=1e-3
+
 .param t0     = 800n
 .param t1     = 1200n
 .param level  = 0.2

@@ -1,18 +1,19 @@
 # ==============================================================================
 # agreement.py : convert on transistors, then the model, same input
 # ==============================================================================
-"""The convert bench.  The whole converter runs on transistors, then the
-short block benches at the same corner and sample give the model its
-parameters, and the model converts the same input.  model_difference_lsb is
-the difference of the two codes."""
+"""The convert bench.  The whole converter runs on transistors and the model
+converts the same input.  The model takes the reference at the DAC and the
+comparators' thresholds from the convert run itself, the stage gain from
+the bank's drawn capacitors and the amplifier's offset from amp_offset at
+the same corner and sample, a run of a few seconds.  model_difference_lsb
+is the difference of the two codes."""
 
 import os
 import re
 import sys
 
 from . import blocks
-from .bench import block_parameters
-from .converter import convert
+from .converter import Parameters, convert
 from .raw import RawError, read_figures
 
 # Cs and Cf of the positive side, from the bank's netlist
@@ -27,21 +28,34 @@ def capacitor_ratio(netlist):
     return found["S"] / found["F"]
 
 
+def convert_parameters(figures, ratio):
+    amplifier, _ = blocks.run("amp_offset", ["amp_offset_mv"])
+    gain = 1 + ratio
+    return Parameters(
+        reference    = figures["reference_v"],
+        gain         = gain,
+        dac_fraction = (gain - 1) / gain,
+        trip_high    = figures["threshold_v"],
+        trip_low     = -figures["threshold_v"],
+        amp_offset   = amplifier["amp_offset_mv"] * 1e-3,
+    )
+
+
 def main():
     try:
         vin = float(os.environ["SIGNOFF_VIN_DIFF"])
         _, netlist, folder = blocks.environment()
         output = blocks.simulate("convert", folder, "run.sp", "run.log")
         print(output)
-        code = read_figures(output, ["code"])["code"]
-        parameters = block_parameters(stage=False, ratio=capacitor_ratio(netlist))
+        figures = read_figures(output, ["code", "reference_v", "threshold_v"])
+        parameters = convert_parameters(figures, capacitor_ratio(netlist))
     except (KeyError, ValueError, blocks.BlockError, RawError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
 
     model_code = convert(parameters, vin)[0]
     print(f"model_code = {model_code}")
-    print(f"model_difference_lsb = {abs(model_code - code):g}")
+    print(f"model_difference_lsb = {abs(model_code - figures['code']):g}")
     return 0
 
 

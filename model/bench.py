@@ -47,18 +47,13 @@ def tracking_delays(raw_path, source, capacitance):
     return list(zip(levels.tolist(), delays.tolist()))
 
 
-def block_parameters(stage=True, ratio=None):
-    """Parameters from the block benches.  Without the stage bench, as in
-    convert, the gain comes from the capacitor ratio given and the residue
-    is taken as settled."""
+def block_parameters():
+    """Parameters from the block benches at the corner and sample."""
     trip, _ = blocks.run("comparator_trip", ["trip_hi_mv", "trip_lo_mv"])
     amplifier, _ = blocks.run("amp_offset", ["amp_offset_mv", "amp_noise_uv"])
     tracking, folder = blocks.run("tracking", ["sample_noise_uv", "source_ohm", "reference_v"])
-    if stage:
-        figures, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
-        gain, settling = figures["gain"], figures["settling_fraction"]
-    else:
-        gain, settling = 1 + ratio, 0.0
+    stage, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
+    gain, settling = stage["gain"], stage["settling_fraction"]
 
     sample_noise = tracking["sample_noise_uv"] * 1e-6
     amp_noise = amplifier["amp_noise_uv"] * 1e-6
