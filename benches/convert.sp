@@ -29,7 +29,8 @@ convert : whole converter, one DC input a run
 * stopped the transient at 2.298 us with a time step of 1e-21 s.  The
 * tighter trtol of 5 passes there and costs about 1 % of CPU time.  With
 * XSPICE devices present ngspice lowers trtol to 1 unless xtrtol is set,
-* so the control section sets xtrtol to the same 5.
+* so the control section sets xtrtol to the same 5.  A run that still stops
+* is made once more by the convert command with xtrtol=1.
 .option trtol=5
 
 .param h10_start = 600n

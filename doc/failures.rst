@@ -426,3 +426,113 @@ slow_cold read 0.108 %.  The reset tie had closed before the CMFB loops
 balanced.  The bench now holds preset to 200 ns and hold to 600 ns, as the
 converter does after rst, and prints no figure when the output common
 mode is more than 50 mV off at a read.  The sigma fell to 0.055 %.
+
+3. Failures met building the model, controller and flow
+========================================================
+
+3.1 Noise analysis with no AC input
+-----------------------------------
+
+The first .noise added to amp_offset stopped with "Too many iterations
+without convergence" and left no noise plot, although the operating point
+just before it had converged.  The input source named in the analysis had
+no AC value.  Vinp now carries ``ac 1``, and the analysis runs in about a
+second.
+
+3.2 Leakage noise of the floating summing node
+----------------------------------------------
+
+Integrated from 1 kHz, the residue noise between the outputs read 392 uV
+at typ and 846 uV at fast_hot, and the model's noise row missed at
+fast_hot with 506 uV.  The spectrum fell as 1/f from 22.8 uV per root hertz
+at 1 kHz: in the amplify state the summing node floats, and the leakage of
+the off switches charges it without limit toward DC.  The converter ties
+that node every conversion, so the analysis now starts at the conversion
+rate, 500 kHz, and reads the charge that the sampling bank holds rather
+than the outputs, which includes that bank's own switches.  The residue
+noise at fast_hot is 420 uV and the noise row gives 268 uV.
+
+3.3 Time-step tolerance under XSPICE
+------------------------------------
+
+With the controller in convert through d_cosim, ngspice logged "Reducing
+trtol to 1 for xspice 'A' devices".  That would drop the trtol of 5 that
+fixed the time step at fast_hot (section 1.15).  The control section sets
+``xtrtol=5``, and the log then says "Override trtol to 5".
+
+3.4 Clock-tree nets without parasitics
+--------------------------------------
+
+The routed controller's timing read 81 warnings on its SPEF, and three
+drivers had no parasitics and twelve only part of them.  The clock-tree
+builder named its buffers and nets after the clock port's bus bit
+(``clkbuf_0_inputs[2]``) without escaping the brackets, so the SPEF reader
+matched none of them.  The flow renames those brackets to underscores
+right after the tree is built, and the timing script fails when any
+connected driver lacks parasitics.
+
+3.5 A make comment inside a value
+---------------------------------
+
+The clock-tree log showed ``-hold_margin "0.1             "``.  make keeps
+the blanks ahead of a trailing comment as part of a variable's value.  The
+comments of the flow's configuration stand on the lines above.
+
+3.6 Unknown test in Icarus
+--------------------------
+
+In the controller's bench, ``$isunknown`` returned 1 for a concatenation
+of known values that ``$sscanf`` had just read into a task's local
+variables.  The benches test for unknowns with ``(^x) === 1'bx``.
+
+3.7 Step ceilings and tolerances of the long benches
+----------------------------------------------------
+
+startup ran with a 0.5 ns step ceiling over 6 us, about 300 to 400 s a run,
+and settle with 0.5 ns as well.  A ceiling of 5 ns took about a fifth off
+startup and moved its error by under 0.01 mV at the two worst corners
+(slow_cold at 105 C, fast_hot at -20 C).  A ceiling of 2 ns took about a
+quarter off settle and moved its errors at slow_cold and -20 C by 0.002 mV.
+stage_gain gained KLU and a relative tolerance of 1e-3, 40 % faster, with
+the sigma of Cs/Cf over ten samples at typ at 0.051 % against 0.052 %.  The
+same changes in convert saved nothing or cost accuracy: a 2 ns ceiling ran
+as long (172 s against 169 s), a charge tolerance of 1e-13 moved the
+summing-node step from 0.17 to 2.4 mV, and a relative tolerance of 2e-3
+moved the residue error by 0.09 mV.  convert keeps 1 ns and 1e-3.
+
+3.8 CI over its budget
+----------------------
+
+The first CI with the controller and the model took 31 min 13 s and 236
+CPU minutes against the budget of 200.  convert took 144 of them, 180 s a
+run, and 1.1 us of each run was the converter tracking its input from h0 to
+h10 after reset, with nothing to judge.  Bank A already tracks the input
+throughout rst, and the phases block holds the amplifier's inputs for two
+main phases after rst, until h10 of a conversion that starts at h8.  The
+controller's reset now leaves its count in period 3, so the first
+conversion after reset starts at h8, and convert simulates 1.71 us in
+place of 2.51 us.  At -0.4682617 V the codes stayed 32 at every corner and
+the residue error moved by 0.002 to 0.025 mV.  Power is now averaged over
+h10 to h19, 0.4949 mW at typ against 0.4952 mW over a whole conversion.
+That CI took 29 min 34 s and 220 CPU minutes, since the tracking phase had
+been the cheap part of each run (148 s a run against 180 s).  The step
+ceilings and tolerances of 3.7 and a convert bench that takes the model's
+reference and thresholds from its own run, leaving amp_offset as its one
+block run, take the rest.  A reset of 50 ns with the first conversion at
+200 ns was tried as well and rejected: at slow_cold and -0.4682617 V it
+gave code 33 for 32 and 1.23 mV of residue error.
+
+3.9 Time step in convert runs at typ
+------------------------------------
+
+In that CI run convert stopped at 1.102 us at typ and 0.3442383 V with a
+time step of 1.25e-21 s, 0.24 ns into a rising edge of clk1, and printed no
+figure.  The same input converts with the shorter run of 3.8 (code 865
+against an ideal 864).  ``make mismatch`` then met the same stop at typ,
+0.4692383 V and seed 3, at 1.202 us, again 0.25 ns into a rising clk1 edge.
+Taking the controller's clocks from the sources ahead of their 100 ohm
+changed nothing, so the bridges' events are not the cause.  Without
+``xtrtol=5``, at ngspice's own trtol of 1 for XSPICE devices, the run
+passes but takes about 40 % longer.  The convert command now makes a run
+that stops short once more at that tolerance and keeps the stopped
+attempt beside it (run_stopped.sp and run_stopped.log).

@@ -19,6 +19,19 @@ from .raw import RawError, read_figures
 # Cs and Cf of the positive side, from the bank's netlist
 CAPACITOR = re.compile(r"(?im)^\s*XC([SF])P\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u")
 
+# A few runs stop on a time step about 0.25 ns into a rising edge of clk1
+# with the truncation tolerance of 5.  ngspice's own 1 for XSPICE devices
+# passes there at about 40 % more CPU, so such a run is made once more
+# with it, and the stopped attempt is kept beside it.
+STOPPED = "the transient stopped at"
+TOLERANCE = ("set xtrtol=5", "set xtrtol=1")
+
+
+def retry(folder):
+    for name in ("run.sp", "run.log"):
+        (folder / name).rename(folder / name.replace("run", "run_stopped"))
+    return blocks.simulate("convert", folder, "run.sp", "run.log", edits=[TOLERANCE])
+
 
 def capacitor_ratio(netlist):
     """Cs/Cf by drawn area from the bank in the simulated netlist."""
@@ -46,6 +59,9 @@ def main():
         vin = float(os.environ["SIGNOFF_VIN_DIFF"])
         _, netlist, folder = blocks.environment()
         output = blocks.simulate("convert", folder, "run.sp", "run.log")
+        if STOPPED in output:
+            print("convert: the transient stopped short, so the run is made again with xtrtol=1")
+            output = retry(folder)
         print(output)
         figures = read_figures(output, ["code", "reference_v", "threshold_v"])
         parameters = convert_parameters(figures, capacitor_ratio(netlist))

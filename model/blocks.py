@@ -36,11 +36,17 @@ def deck(bench, header, netlist):
     return "\n".join([lines[0], header.read_text().rstrip(), f".include {netlist}", *body, ""])
 
 
-def simulate(bench, work, deck_name="deck.sp", log_name="ngspice.log"):
-    """One ngspice run of a bench in `work`; its standard output."""
+def simulate(bench, work, deck_name="deck.sp", log_name="ngspice.log", edits=()):
+    """One ngspice run of a bench in `work`; its standard output.  Each
+    (old, new) pair of `edits` must change the deck."""
     header, netlist, _ = environment()
     work.mkdir(parents=True, exist_ok=True)
-    (work / deck_name).write_text(deck(bench, header, netlist))
+    text = deck(bench, header, netlist)
+    for old, new in edits:
+        if old not in text:
+            raise BlockError(f"{bench}: no line {old!r} to change")
+        text = text.replace(old, new)
+    (work / deck_name).write_text(text)
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True)
     (work / log_name).write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -43,17 +43,17 @@ def read_parameters(folder):
 # ------------------------------------------------------------------------------
 
 def transitions(parameters):
-    """Input of each code transition 1 .. 1023 from a slow noiseless ramp."""
+    """Input of each code transition 1 .. 1023 from a slow noiseless ramp,
+    the first input that reaches the code, and the number of steps down."""
     inputs = np.linspace(-0.52, 0.52, RAMP_POINTS)
     codes = np.array([convert(parameters, vin)[0] for vin in inputs])
-    if np.any(np.diff(codes) < 0):
-        raise ValueError("transfer is not monotonic")
+    reversals = int(np.count_nonzero(np.diff(codes) < 0))
     edges = np.full(1024, np.nan)
     for code in range(1, 1024):
         above = np.nonzero(codes >= code)[0]
         if len(above):
             edges[code] = inputs[above[0]]
-    return edges
+    return edges, reversals
 
 
 def linearity(edges):
@@ -92,16 +92,16 @@ def main():
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'run':<22} {'sndr dB':>8} {'DNL LSB':>8} {'INL LSB':>8} {'offset LSB':>11} {'gain %':>8}")
+    print(f"{'run':<22} {'sndr dB':>8} {'DNL LSB':>8} {'INL LSB':>8} {'offset LSB':>11} {'gain %':>8} {'steps down':>11}")
     spectra, curves = {}, {}
     for name, parameters in runs.items():
         seed = int(name.rsplit("_", 1)[1]) if "_sample_" in name else 0
         codes = sine_codes(parameters, seed)
-        edges = transitions(parameters)
+        edges, reversals = transitions(parameters)
         dnl, inl = linearity(edges)
         offset, gain = offset_and_gain(edges)
         print(f"{name:<22} {sndr_db(codes, CYCLES):8.2f} {np.abs(dnl).max():8.3f} "
-              f"{np.abs(inl).max():8.3f} {offset:11.2f} {gain:8.3f}")
+              f"{np.abs(inl).max():8.3f} {offset:11.2f} {gain:8.3f} {reversals:11d}")
         if "_sample_" not in name:
             spectra[name] = codes
             curves[name] = (dnl, inl)
