@@ -63,8 +63,8 @@ the other blocks are schematics.
      - serious
      - Speed targets are set at the slow corner and 105 C.
      - settle, sign-off: the worse of the errors 60 ns after the step and
-       at the sampling instant is 0.043 mV at slow_cold and 105 C
-       and 0.054 mV at worst, against 0.5 mV.
+       at the sampling instant is 0.038 mV at slow_cold and 105 C
+       and 0.056 mV at worst, against 0.5 mV.
    * - R5
      - A second-stage PMOS sized for 0.5 V of Vsg put 1 to 1.3 pF on the
        first-stage outputs and the pole pair at 2.7 times crossover.
@@ -82,9 +82,9 @@ the other blocks are schematics.
      - serious
      - rst presets the CMFB loops, convert starts at 0.4 us, a budget of
        200 CPU minutes checked against a timed run.
-     - Timed convert with the extracted amplifier and the CI run
-       (section 5): 24 min 58 s of wall time and 195 CPU minutes, within
-       the budget of 200.
+     - Timed convert with the extracted amplifier, the controller and
+       the model, and the CI run (section 5): 23 min 51 s of wall time
+       and 176 CPU minutes, within the budget of 200.
    * - R7
      - Holding the switched-capacitor nodes at fixed voltages put devices
        in triode in the AC bench.
@@ -108,8 +108,10 @@ the other blocks are schematics.
        clips.
      - moderate
      - The model's sine is at -1 dBFS, with 412 uV of allowance.
-     - Not yet covered.  The model is not built; the error budget
-       (budget package) carries the -1 dBFS allowance and its test.
+     - model, sign-off: a 4096-point coherent FFT of the model's codes for
+       a -1 dBFS sine in bin 2039 gives 58.05 dB at worst (fast_hot,
+       sample 8) against 56 dB, and the untrimmed offset of the model's
+       samples is at most 6.7 LSB, which a 0 dBFS sine would clip.
 
 2. Cases from the second review
 ===============================
@@ -138,10 +140,11 @@ shortest run that would show it.
      - A 10 kohm tracking switch would miss 56 dB SNDR near Nyquist, and
        neither the budget nor the model's sine would show it.
      - Held for the plan's 10 kohm.
-     - Already handled in the circuit: the tracking switch is the 1 kohm
-       transmission gate.  The model that must carry the switch's
-       resistance against voltage and a coherent sine near 250 kHz is not
-       built yet and is listed as pending.
+     - Handled in the circuit: the tracking switch is the 1 kohm
+       transmission gate.  The model delays each side's sample by its
+       tracking time constant from the switch's resistance against level
+       (the tracking bench at each corner), and its sine sits in bin 2039,
+       248.9 kHz.  model, sign-off: 58.05 dB at worst.
    * - S3
      - Gain, phase margin and settling are judged on the schematic, not on
        the extracted amplifier.
@@ -251,7 +254,9 @@ it.  P7 to P9 were met while making the repairs.
 ends of the range once at each crossing of ``signoff/crossings.toml``,
 outside CI, with the extracted amplifier.  The table below gives the worst
 figure of each bench at each crossing, and the run ended ``SIGNOFF FAIL``
-on the one row that it missed.
+on the one row that it missed.  The crossings ran before the controller
+came in, with the bench driving track, and startup then ran with a 0.5 ns
+step ceiling (design failures, section 3.7).
 
 .. list-table::
    :header-rows: 1
@@ -356,25 +361,28 @@ amplifier of this release unless another source is named.
      - Result
    * - Sign-off
      - ``signoff run signoff/chordcycle.toml``, within ``.ci/run``
-     - ``SIGNOFF OPEN``.  201 bench runs (amp_loop, settle and startup
+     - ``SIGNOFF OPEN``.  236 bench runs (amp_loop, settle and startup
        six each, convert 48, comparator_trip 45, amp_offset 60,
-       stage_gain 30) and the planted fault's six amp_loop runs.  Every
-       row of the amplifier and the converter is met except residue_error
-       and the stretch row, and the rows of the model, the controller and
-       the flow, which stand on the pending list.
+       stage_gain 30, model 33, controller and flow once each) and the
+       planted faults' runs (six amp_loop, three model and one controller
+       run).  Every row of the amplifier, the
+       converter, the model and the controller is met except residue_error
+       and the two stretch rows, which stand on the pending list.
    * - Drawn amplifier
      - ``signoff run signoff/ota.toml``
      - ``SIGNOFF PASS``: zero DRC errors, LVS match, the planted layout
        fault caught by LVS, and amp_dc_gain 73.5 dB at worst (slow_cold,
        105 C) on the amplifier alone.  The layout is 128.3 um by 286.5 um.
    * - Timed convert
-     - the convert runs of the CI run below, timed from each run's deck
-       to its log
-     - 160 s of wall time at vin_diff = 0.1567383 V inside the CI run on
-       eight cores, and 127 to 169 s (151 s on average) for the 48 convert
-       runs there, against 123 s for the schematic of the first cut alone.
-       The decision registers and the equalizer add about 100 devices to
-       the phases block.
+     - the convert runs of the CI run below, timed from each run's header
+       to its last log
+     - 134 s of wall time at vin_diff = 0.1567383 V inside the CI run on
+       eight cores, and 107 to 163 s (132 s on average) for the 48 convert
+       runs there, each with the controller in d_cosim and the model's
+       amp_offset run.  A run now ends at 1.71 us, since the first
+       conversion after reset starts at h8 (design failures, section
+       3.8).  Before that, with the conversion from h0 to 2.51 us, a run
+       took 180 s on average inside CI.
    * - Tolerance comparison
      - convert at typ and vin_diff = 0.1567383 V, once at a relative
        tolerance of 1e-3 and once at 1e-4, both started from zero with
@@ -385,39 +393,138 @@ amplifier of this release unless another source is named.
        0.470 mV at 1e-4, summing-node step 0.065 and 0.068 mV, power
        0.4974 mW at both.  2.6 and 5.6 minutes.
    * - Mismatch
-     - ``make mismatch``: convert at three seeds and at -0.4682617,
-       0.0317383 and 0.4692383 V at typ
+     - ``make mismatch``: convert with the controller at three seeds and
+       at -0.4682617, 0.0317383 and 0.4692383 V at typ
      - Untrimmed offset and gain error from a line through each draw's
        three codes: +0.32 LSB and +0.102 % without mismatch, +11.65 LSB
-       and +0.106 % for seed 1, and -2.68 LSB and +0.102 % for seeds 2
-       and 3, which gave identical codes (29, 541, 990).  Why two seeds
-       gave the same codes was not looked into.  Worst: 11.65 LSB of
-       offset and 0.106 % of gain error.
+       and +0.106 % for seed 1, -2.68 LSB and +0.102 % for seed 2, and
+       -2.35 LSB and +0.106 % for seed 3.  Worst: 11.65 LSB of offset and
+       0.106 % of gain error.  Seed 3 at 0.4692383 V stopped on its time
+       step (design failures, section 3.9).  Its code, 990, comes from
+       ``signoff sim`` of that input with three samples after the convert
+       command learnt to make such a run again.
+   * - Records
+     - ``make records``: the model bench at every corner, nominal and ten
+       mismatch samples each, then the model's records
+     - SNDR from 58.04 dB (fast_hot, sample 8) to 59.37 dB.  Without
+       mismatch, DNL at most 0.057 LSB and INL at most 0.089 LSB, offset
+       +0.25 LSB and gain error at most +0.091 %.  With mismatch, DNL at
+       most 0.154 LSB, INL at most 0.207 LSB, offset from -6.72 to +5.99
+       LSB and gain error at most +0.093 %, and one step down of one code
+       in the ramp of slow_cold, sample 5.  Noise 190 to 268 uV.
+   * - Controller bench
+     - ``make controller-bench``
+     - 146 cases, 0 mismatches, 0 unknown outputs after reset.  The
+       sixteen DC inputs all end with both last decisions low, so they
+       alone would not catch a dropped rounding.  The random inputs and
+       the cases with moved trip points (31 of them) catch it.
+   * - Flow
+     - ``make flow``
+     - 255 cells, 37 of them registers.  Setup slack 18.764 ns (slow
+       Liberty, set by the 20 ns bound on the reset release), hold slack
+       0.174 ns (fast Liberty), no route violation.  66 s of wall time.
+   * - Planted faults
+     - the four ``[[fault]]`` entries of ``signoff/chordcycle.toml`` and
+       ``signoff/ota.toml``, within the sign-off
+     - All four caught.  compensation_crossed: dm_phase_margin -1.1
+       degrees at fast_hot and 105 C.  sampling_capacitor_small: noise
+       395 to 532 uV against 300 uV at the three corners.
+       correction_rounding_dropped: controller_bench 31 mismatches.  The
+       layout fault of the drawn amplifier: caught by LVS.
    * - Switch resistance
      - ``make ron``
      - 989 ohm worst case from 0.35 to 0.85 V at ss, 1.08 V and -20 C, on
        the schematic of the first cut.
    * - Over-range
      - ``make overrange``
-     - Codes 0 and 1023 at -0.6 and +0.6 V at typ.  The rows that the
-       command prints for these inputs miss, since they judge against
-       ideal codes of -103 and 1126, so the target reads the codes.
+     - Codes 0 and 1023 at -0.6 and +0.6 V at typ, from the controller.
+       The rows that the command prints for these inputs miss, since they
+       judge against ideal codes of -103 and 1126, so the target reads
+       the codes.
    * - Demo
      - ``make demo``
-     - A table of input, code and ideal code in 4 min of wall time and
-       14 CPU minutes beside two other runs, and no make error.  Codes
-       32, 288, 544, 801 and 993 at -0.4682617, -0.2182617, 0.0317383,
-       0.2817383 and 0.4692383 V, against ideal codes 32, 288, 544, 800
-       and 992.
+     - A table of input, code and ideal code in 2 min 8 s of wall time
+       and 10 CPU minutes, the controller and the model included, and no
+       make error.  Codes 32, 288, 544, 801 and 993 at -0.4682617,
+       -0.2182617, 0.0317383, 0.2817383 and 0.4692383 V, against ideal
+       codes 32, 288, 544, 800 and 992.
    * - CI
-     - ``bash .ci/run`` on a clean clone with an empty HOME
+     - ``bash .ci/run`` on a clean clone with an empty HOME, of the code
+       of this release (commit c65d8e9, whose successors change only
+       documents, plots and the reasons in ``signoff/pending``)
      - ``SIGNOFF OPEN`` for the converter, ``SIGNOFF PASS`` for the drawn
-       amplifier and 63 Python tests passed, with ``signoff/pending``
-       printed.  24 min 58 s of wall time and 195 CPU minutes on eight
-       cores, within the budget of 200.  A first clean clone, of the code
-       before amp_loop printed its common modes for rows and before the
-       compensation fault reached the layout, ran beside ``make
-       crossings`` on three more cores and took 42 min 34 s and 243 CPU
-       minutes.  It ended ``SIGNOFF FAIL`` on that fault.
+       amplifier and 82 Python tests passed, with ``signoff/pending``
+       printed.  23 min 51 s of wall time and 176 CPU minutes on eight
+       cores, within the budget of 200.  No convert run stopped on its
+       time step.  Earlier clean clones of this release's work took 31 min
+       13 s and 236 CPU minutes and ended ``SIGNOFF FAIL`` on one convert
+       run that stopped on its time step (design failures, section 3.9),
+       then 29 min 34 s and 220 CPU minutes (section 3.8), then 24 min
+       54 s and 184 CPU minutes, before convert learnt to make a stopped
+       run again, with the same figures as the final run.
 
-The model and the controller are not built, so no run here covers them.
+6. Controller and model
+=======================
+
+The controller and the model were checked against the cases below, each by
+the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Finding
+     - Status
+   * - C1
+     - track now falls at the falling edge of clk2 that ends h9, after the
+       controller's 2 ns of bridge and d_cosim delay, ahead of the track
+       registers' load at the rise of main1.
+     - Held with margin.  The register's input settles 1.83 ns (typ),
+       1.97 ns (slow_cold) and 1.85 ns (fast_hot) ahead of the load,
+       against a Liberty setup time of at most 0.57 ns.
+     - convert with probe lines at each corner, not committed, run while
+       the first conversion still started at h0.  The edges are the same
+       when it starts at h8.
+   * - C2
+     - The controller records each decision at the falling clock edge just
+       before the next strobe, so its hold margin is the strobe's own
+       delay.
+     - The next strobe follows the recording edge by 0.36 ns (fast_hot),
+       0.52 ns (typ) and 0.82 ns (slow_cold), before the comparator's
+       delay, against a Liberty hold time under 0.07 ns.
+     - Met in convert.  Any clock-tree delay of the controller comes out
+       of this margin, and the flow's hold check covers only its own
+       paths.
+   * - C3
+     - A model fitted to the converter's own residues would agree with the
+       transistors by construction.
+     - The convert bench gives the model the amplifier's offset from
+       amp_offset at the same corner and sample, the stage gain from the
+       bank's drawn capacitors, and the reference and comparator
+       thresholds averaged over the converting half of its own run, not
+       its residues.
+     - model_agreement, sign-off.
+   * - C4
+     - Mismatch seeds of the model and of the whole converter draw
+       different devices, since the block benches hold other instances.
+     - Held.  Seed 1 gives +11.65 LSB of offset on transistors and
+       -5.35 LSB on the model at typ.
+     - Offset and gain error are quoted from both records in the
+       datasheet, section 6, without a seed-by-seed comparison.
+   * - C5
+     - With the controller and the model, CI took 236 CPU minutes against
+       the budget of 200, most of it in convert.
+     - Each convert run spent 1.1 us tracking after reset.  The first
+       conversion after reset now starts at h8, since bank A tracks
+       through reset (design failures, section 3.8).
+     - CI run, section 5.
+   * - C6
+     - A convert run stopped on its time step at typ, 0.25 ns into a
+       rising edge of clk1, and printed no figure: once in a CI run and
+       once in ``make mismatch``.
+     - The stop follows the truncation tolerance of 5, not the bridges.
+       ngspice's own tolerance of 1 for XSPICE devices passes there.
+     - The convert command makes such a run once more at that tolerance
+       (design failures, section 3.9).  Mismatch, section 5.

@@ -13,29 +13,34 @@ cascode Miller compensation closes the loop. Each compensation capacitor
 returns from an output to the source of the NMOS cascode on the same side,
 so no nulling resistor is needed.
 
-This release closes the corners on the drawn amplifier. Every analog block
-is hand-written SPICE on the kit's devices, the clock phases are made by
-kit standard cells, and the amplifier with its CMFB is drawn by one KLayout
+This release completes the specification. Every analog block is
+hand-written SPICE on the kit's devices, the clock phases are made by kit
+standard cells, and the amplifier with its CMFB is drawn by one KLayout
 script from the kit's PCells. Every converter bench simulates Magic's
-extraction of that layout. The bench drives clk1, clk2, track and rst
-until the controller exists.
+extraction of that layout. The SystemVerilog controller sequences each
+conversion and applies the redundant-bit correction, runs in the converter
+bench through ngspice's d_cosim, and goes through the kit's stock OpenROAD
+flow. A Python model of errors and noise takes its parameters from block
+runs at each corner and mismatch sample. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
 ```
  vinp, vinn --+--> [bank A] --+                  +--> [selector] --> [comparator hi, +125 mV] --+
-              |               +--> [ota, CMFB] --+       ^                                      +--> hi, lo
-              |   [bank B] ---+                          |           [comparator lo, -125 mV] <-+
-              +----------------------------------------->+ (vin during h10)
- vrefp, vrefn --> [ladder] --> vcm, thp, thn        iref 10 uA --> [bias] --> ota
- clk1, clk2, track, rst --> [phases] --> switch controls, strobe, DAC selects
+              |               +--> [ota, CMFB] --+       ^                                      +--> hi, lo --> [controller] --> code[9:0], valid
+              |   [bank B] ---+                          |           [comparator lo, -125 mV] <-+                  |
+              +----------------------------------------->+ (vin during h10)                                        | track
+ vrefp, vrefn --> [ladder] --> vcm, thp, thn        iref 10 uA --> [bias] --> ota                                  v
+ clk1, clk2, rst --> [phases] --> switch controls, strobe, DAC selects <---------------------------------------------+
 ```
 
 The leaf blocks are `tgate`, `ota`, `bank`, `comparator`, `ladder`, `bias`
-and `phases` in `cells/`. `stage` holds the amplifier, both banks, both
-comparators, the selector, the reset switches and the summing-node
-equalizer, and `chordcycle` joins the stage's break pairs with wires and
-adds the ladder, bias, phases and supply decoupling.
+and `phases` in `cells/`, and the controller is `rtl/controller.sv`.
+`stage` holds the amplifier, both banks, both comparators, the selector,
+the reset switches and the summing-node equalizer, and `chordcycle` joins
+the stage's break pairs with wires and adds the ladder, bias, phases and
+supply decoupling.
 
 Each bank loads the comparator decisions into registers of its own as its
 amplify phase starts and releases its DAC switches with the main phase,
@@ -51,8 +56,10 @@ the sign-off of this release (`signoff run signoff/chordcycle.toml`, run by
 `SIGNOFF OPEN`. The amplifier in every converter bench is Magic's
 extraction of `layout/ota.py`, and the other blocks are schematics with
 junction areas and estimated wire loads. The command labels such rows "on
-the schematic", since not every block is drawn. No figure comes from the
-model, which does not exist yet.
+the schematic", since not every block is drawn. The model's rows come from
+the Python model with its parameters from block runs at the same corner
+and sample, and the noise is an estimate from .noise plus kT/C. The
+[datasheet](doc/datasheet.rst) gives each row with its source and run.
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
@@ -60,24 +67,24 @@ model, which does not exist yet.
 | Amplifier DC differential gain, stretch, extracted | at least 78 dB | 73.1 dB | slow_cold, 105 C | missed, pending |
 | Differential-mode loop phase margin, extracted | at least 60 deg | 62.6 deg | fast_hot, -20 C | met |
 | Common-mode loop phase margin, worse loop, extracted | at least 50 deg | 60.8 deg | slow_cold, -20 C | met |
-| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | 0.054 mV | slow_cold, -20 C | met |
-| Output common-mode error 5 us after the supply ramp | at most 10 mV | 8.2 mV | slow_cold, 105 C | met |
-| Sixteen DC inputs, typical corner | at most 4 LSB | 1 LSB | typ | met |
-| Sixteen DC inputs, every corner, with the controller | at most 4 LSB | 1 LSB, bench phases | typ | met with the bench's phases, controller pending |
+| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | 0.056 mV | slow_cold, -20 C | met |
+| Output common-mode error 5 us after the supply ramp, extracted | at most 10 mV | 8.2 mV | slow_cold, 105 C | met |
+| Sixteen DC inputs, typical corner, with the controller | at most 4 LSB | 1 LSB | typ | met |
+| Sixteen DC inputs, every corner, with the controller | at most 4 LSB | 1 LSB | every corner | met |
 | Supply power while converting | at most 2.0 mW | 0.496 mW | typ | met |
-| SNDR on the model, with mismatch | at least 56 dB | none | | pending, model not built |
-| SNDR on the model, stretch | at least 59 dB | none | | pending, model not built |
-| Input-referred noise on the model | at most 300 uV | none | | pending, model not built |
-| Model against transistor codes | at most 2 LSB | none | | pending, model not built |
-| Controller bench mismatches | 0 | none | | pending, controller not built |
-| Controller outputs unknown after reset | 0 | none | | pending, controller not built |
-| Controller setup slack, routed | at least 0 ns | none | | pending, flow not built |
-| Controller hold slack, routed | at least 0 ns | none | | pending, flow not built |
-| Controller detailed-route violations | 0 | none | | pending, flow not built |
+| SNDR on the model, -1 dBFS, with mismatch | at least 56 dB | 58.05 dB | fast_hot, sample 8 | met |
+| SNDR on the model, stretch | at least 59 dB | 58.05 dB | fast_hot, sample 8 | missed, pending |
+| Input-referred noise on the model, estimate | at most 300 uV | 268 uV | fast_hot | met |
+| Model against transistor codes | at most 2 LSB | 1 LSB | typ, 0.2817383 V | met |
+| Controller bench mismatches | 0 | 0 | 146 cases | met |
+| Controller outputs unknown after reset | 0 | 0 | | met |
+| Controller setup slack, routed | at least 0 ns | 18.764 ns | slow Liberty | met |
+| Controller hold slack, routed | at least 0 ns | 0.174 ns | fast Liberty | met |
+| Controller detailed-route violations | 0 | 0 | | met |
 
-The amplifier rows run at all three corners, each at -20 C and 105 C, and
-the converter rows at all three corners. dc_codes is met with the bench
-driving the phases and stays listed until the controller drives them.
+The amplifier rows run at all three corners, each at -20 C and 105 C, the
+converter and model rows at all three corners, and the controller rows
+once, since no analog corner bears on them.
 
 The drawn amplifier is also signed off alone (`signoff run
 signoff/ota.toml`), which ended `SIGNOFF PASS` with zero DRC errors and an
@@ -87,16 +94,16 @@ configuration, with limits from the error budget.
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
 | Amplifier alone with its CMFB, DC gain, extracted | at least 70 dB | 73.5 dB | slow_cold, 105 C | met |
-| Residue error at the sampling instant, sixteen inputs | at most 0.85 mV | 1.08 mV | slow_cold, -0.4682617 V | missed, pending |
+| Residue error at the sampling instant, sixteen inputs | at most 0.85 mV | 1.10 mV | slow_cold, -0.4682617 V | missed, pending |
 | Comparator trip point, +125 mV, three sigma of 15 samples | within 45 mV | 34.9 mV | slow_cold | met |
 | Comparator trip point, -125 mV, three sigma of 15 samples | within 45 mV | -39.2 mV | slow_cold | met |
 | Amplifier input-referred offset, three sigma of 20 samples | within 10 mV | 5.9 mV | fast_hot | met |
-| Cs/Cf ratio error, sigma of 10 samples | at most 0.0775 % | 0.052 % | typ | met |
+| Cs/Cf ratio error, sigma of 10 samples | at most 0.0775 % | 0.052 % | slow_cold | met |
 
 ## 3. Use
 
 The main job converts five DC inputs at the typical corner and prints a
-table of input, code and ideal code, in about four minutes:
+table of input, code and ideal code, in about two minutes on five cores:
 
     make demo
 
@@ -106,9 +113,11 @@ then the Python tests:
     make test
 
 `signoff` is a tool that the project needs: it must be on the PATH, with
-ngspice, KLayout, Magic, Netgen and the IHP SG13G2 kit in `$PDK_ROOT`
-(default `/opt/pdk`). Only its
-last line `SIGNOFF PASS` is signed off. Until every row is met, the run ends
+ngspice, Icarus Verilog (13, with the libvvp that ngspice's d_cosim
+loads), KLayout, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts
+in `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit in
+`$PDK_ROOT` (default `/opt/pdk`). Python needs numpy, and matplotlib for
+the plots. Only its last line `SIGNOFF PASS` is signed off. Until every row is met, the run ends
 `SIGNOFF OPEN`, and `signoff/pending` lists what is still open with its
 reason and best figure. CI (`.ci/run`) installs what it uses, runs
 `make test` and prints `signoff/pending`.
@@ -120,6 +129,10 @@ review:
 |---|---|
 | `make layout` | draws `build/gds/ota.gds` and measures LU.b and the wide-metal spacing rules on it (also the first step of `make test`) |
 | `make layout-plot` | the layout plot `doc/plots/ota_layout.png` |
+| `make controller` | compiles the controller for d_cosim (also a step of `make test`) |
+| `make controller-bench` | the controller's self-checking bench and reset test in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow, with its slacks and route violations |
+| `make records` | the model at every corner, nominal and ten mismatch samples: SNDR, INL and DNL, untrimmed offset and gain error, and the plots `doc/plots/spectrum.png`, `linearity.png` and `residue.png` |
 | `make crossings` | amp_loop, settle, startup and convert at the eight corner crossings of `signoff/crossings.toml` |
 | `make mismatch` | convert with mismatch at three seeds and three inputs at typ, and the converter's untrimmed offset and gain error |
 | `make ron` | switch resistance from 0.35 to 0.85 V at ss, 1.08 V, -20 C, and its plot `doc/plots/ron.png` |
@@ -132,9 +145,12 @@ review:
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | the amplifier's layout script, its rule script and its plot script |
-| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, ota_gain, ron |
+| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, tracking, ota_gain, ron |
+| `model/` | the Python model, its command bench, the convert bench that runs it beside the transistors, and the records |
+| `rtl/` | the controller in SystemVerilog |
+| `flow/` | the controller's OpenROAD flow script and its constraints |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `budget/` | the error budget in Python |
-| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `scripts/` | the phases netlist writer, the converter error fit and the Ron plot |
-| `doc/` | design review, design failures and plots |
+| `tests/` | pytest tests, the controller's Icarus benches and their runner, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `scripts/` | the phases netlist writer, the controller's case writer, the converter error fit and the Ron plot |
+| `doc/` | datasheet, design review, design failures and plots |
