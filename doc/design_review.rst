@@ -451,7 +451,8 @@ amplifier of this release unless another source is named.
    * - CI
      - ``bash .ci/run`` on a clean clone with an empty HOME, of the code
        of this release (commit c65d8e9, whose successors change only
-       documents, plots and the reasons in ``signoff/pending``)
+       documents, plots, the reasons in ``signoff/pending`` and the
+       imports of the model's bench)
      - ``SIGNOFF OPEN`` for the converter, ``SIGNOFF PASS`` for the drawn
        amplifier and 82 Python tests passed, with ``signoff/pending``
        printed.  23 min 51 s of wall time and 176 CPU minutes on eight

@@ -14,8 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks
-from .converter import Parameters, convert
-from .converter import input_noise
+from .converter import BOLTZMANN, Parameters, convert, input_noise
 from .raw import RawError, read_raw
 from .spectrum import coherent_sine, largest_prime_below, sndr_db
 
@@ -60,7 +59,7 @@ def block_parameters():
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     # kT/C of one side gives the sampling capacitance the noise sees.
-    capacitance = 2 * 1.380649e-23 * temperature / sample_noise ** 2
+    capacitance = 2 * BOLTZMANN * temperature / sample_noise ** 2
 
     return Parameters(
         reference      = tracking["reference_v"],
