@@ -215,7 +215,7 @@ with the extracted amplifier, or from the extracted amplifier alone.
    * - Sixteen DC inputs, every corner, with the controller
      - at most 4 LSB
      - 1 LSB
-     - every corner
+     - typ, 0.2817383 V
      - convert, transistors with the controller
    * - Supply power while converting
      - at most 2.0 mW
