@@ -27,8 +27,6 @@ def read_raw(path):
         index += 1
     if index == len(lines):
         raise RawError(f"{path}: no Variables section")
-    if "ascii" in header.get("Flags", "").lower() or "Flags" not in header:
-        pass
     try:
         count = int(header["No. Variables"])
         points = int(header["No. Points"])

@@ -69,7 +69,6 @@ def linearity(edges):
 
 def offset_and_gain(edges):
     """Offset at mid-scale in LSB and gain error in %, untrimmed."""
-    ideal_first = -0.5 + LSB
     ideal_span = 1022 * LSB
     span = edges[1023] - edges[1]
     gain_error = 100 * (ideal_span / span - 1)
