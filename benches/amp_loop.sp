@@ -17,8 +17,9 @@ amp_loop : residue amplifier loops in the amplify state
 * fast_hot and at slow_cold and 105 C.  The transient therefore runs as
 * convert does, with KLU, a relative tolerance of 1e-3 and trtol=5, and the
 * 1 Tohm shunt of the converter benches.  The operating point and the AC
-* analyses keep 1e-4.
-.option trtol=5 rshunt=1e12 klu
+* analyses keep 1e-4 and the default sparse solver, since KLU's gmin
+* stepping failed on the extracted amplifier at slow_cold and -20 C.
+.option trtol=5 rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -94,6 +95,17 @@ Vtf    gate_first sense_first dc 0 ac 0
 Itf    0          gate_first dc 0 ac 0
 
 * ------------------------------------------------------------------------------
+* Input pair replica
+* ------------------------------------------------------------------------------
+* The extracted amplifier's devices are renumbered, so the pair's saturation
+* voltage is read from one copy of XM1P held at its terminal voltages by
+* ideal followers.  The copy loads no node of the stage.
+Erd    pair_d     0 xs.xota.s1p  0 1
+Erg    pair_g     0 amp_inp      0 1
+Ers    pair_s     0 xs.xota.tail 0 1
+XPAIR  pair_d pair_g pair_s 0 sg13_lv_nmos w=40u l=0.5u ng=8
+
+* ------------------------------------------------------------------------------
 * DC fixtures
 * ------------------------------------------------------------------------------
 * The CMFB fixtures are clamped to the supplies, which rules out a second
@@ -108,8 +120,10 @@ Itf    0          gate_first dc 0 ac 0
 * to vcm, where the banks' reset puts it.  They carry no DM current, and in
 * operation only the few millivolts between input and output common mode.
 * The same vcm-centred fixture in place of the inductors left the operating
-* point for AC unsolved at slow_cold and -20 C.
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xs.xota.x1p)={vdd-0.45} v(xs.xota.x1n)={vdd-0.45}
+* point for AC unsolved at slow_cold and -20 C.  With the first stage
+* doubled, the extracted amplifier's operating point at slow_cold and -20 C
+* fell into the grounded state as well, so the inputs start at vcm too.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xs.xota.x1p)={vdd-0.45} v(xs.xota.x1n)={vdd-0.45} v(amp_inp)=0.6 v(amp_inn)=0.6
 Bfo    fix_out    0 v = min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm), 0), v(vdd))
 Bff    fix_first  0 v = min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref), 0), v(vdd))
 Bdp    fix_inn    0 v = v(vcm) + (v(outp) - v(outn))/2
@@ -131,6 +145,11 @@ set num_threads=1
 * operating points converged, the corrected one moved the gain by at most
 * 0.23 dB and the differential margin by at most 1.4 degrees.
 op
+
+* input pair headroom, Vds above saturation
+let pair_vds = v(xs.xota.s1p) - v(xs.xota.tail)
+let pair_headroom_mv = 1000*(pair_vds - @n.xpair.nsg13_lv_nmos[vdss])
+set pair_headroom_mv = $&pair_headroom_mv
 
 * ------------------------------------------------------------------------------
 * DM loop
@@ -163,6 +182,14 @@ while dm_pm_deg <= -180
 end
 set dm_pm_deg = $&dm_pm_deg
 set dm_crossover_hz = $&dm_crossover_hz
+
+* feedback factor, one over the amplifier's gain at the crossover
+set loop_run = $curplot
+setplot $voltage_run
+meas ac crossover_gain_db find gain_vector at=$dm_crossover_hz
+let feedback_factor = 10^(-crossover_gain_db/20)
+set feedback_factor = $&feedback_factor
+setplot $loop_run
 
 * non-dominant pole pair against the crossover
 * Above the dominant pole the loop gain has -90 degrees, and a pole pair
@@ -253,6 +280,7 @@ alter lff = 1k
 alter rcp = 1k
 alter rcn = 1k
 option reltol=1e-3
+option klu
 tran 0.5n 2u
 option reltol=1e-4
 let stop_time = time[length(time) - 1]
@@ -300,6 +328,8 @@ echo "dm_gain_db = $dm_gain_db"
 echo "dm_pm_deg = $dm_pm_deg"
 echo "dm_crossover_hz = $dm_crossover_hz"
 echo "pole_ratio = $pole_ratio"
+echo "feedback_factor = $feedback_factor"
+echo "pair_headroom_mv = $pair_headroom_mv"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_out_pm_deg = $cm_out_pm_deg"
 echo "cm_first_pm_deg = $cm_first_pm_deg"

@@ -15,6 +15,11 @@ startup : converter start-up from a supply ramp
 * still resolves a tenth of an LSB at the input.
 .option method=gear reltol=1e-3 klu
 
+* With the first stage doubled, the ramp stopped on a time step of 6e-21 s
+* at vrefp at slow_cold and -20 C.  The 1 Tohm shunt of the converter
+* benches lets it run, and gave 4.8 mV there.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------

@@ -11,10 +11,10 @@
 * ------------------------------------------------------------------------------
 * Capacitors
 * ------------------------------------------------------------------------------
-XCSP top_p cs_p cap_cmim w=17.3u l=17.3u  $ Cs, 0.5 pF, kT/C and matching
-XCFP top_p cf_p cap_cmim w=17.3u l=17.3u  $ Cf equal to Cs, gain of two
-XCSN top_n cs_n cap_cmim w=17.3u l=17.3u  $ matched
-XCFN top_n cf_n cap_cmim w=17.3u l=17.3u  $ matched
+XCSP top_p cs_p cap_cmim w=22.9u l=22.9u  $ Cs, 0.875 pF, kT/C and matching
+XCFP top_p cf_p cap_cmim w=22.9u l=22.9u  $ Cf equal to Cs, gain of two
+XCSN top_n cs_n cap_cmim w=22.9u l=22.9u  $ matched
+XCFN top_n cf_n cap_cmim w=22.9u l=22.9u  $ matched
 
 * ------------------------------------------------------------------------------
 * Top-plate switches

@@ -16,15 +16,15 @@
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-XMT   tail vbn        vss  vss sg13_lv_nmos w=24u l=1u    ng=6  as=5.76p ad=4.56p ps=34.9u pd=26.3u  $ 60 uA, six reference units
-XM1P  s1p  inp        tail vss sg13_lv_nmos w=20u l=0.5u  ng=4  as=5.3p  ad=3.8p  ps=32.1u pd=21.5u  $ near weak inversion, Vgs under 0.44 V
-XM1N  s1n  inn        tail vss sg13_lv_nmos w=20u l=0.5u  ng=4  as=5.3p  ad=3.8p  ps=32.1u pd=21.5u  $ matched pair
-XM3P  x1p  vbn_casc   s1p  vss sg13_lv_nmos w=15u l=1u    ng=3  as=3.6p  ad=3.6p  ps=21.4u pd=21.4u  $ long for output resistance
-XM3N  x1n  vbn_casc   s1n  vss sg13_lv_nmos w=15u l=1u    ng=3  as=3.6p  ad=3.6p  ps=21.4u pd=21.4u  $ three bias-diode fingers
-XM5P  x1p  vbp_casc   d5p  vdd sg13_lv_pmos w=18u l=0.3u  ng=6  as=4.32p ad=3.42p ps=26.9u pd=20.3u  $ three bias-diode units
-XM5N  x1n  vbp_casc   d5n  vdd sg13_lv_pmos w=18u l=0.3u  ng=6  as=4.32p ad=3.42p ps=26.9u pd=20.3u  $ wide for Vsd at fast_hot
-XM7P  d5p  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ 30 uA at 0.25 V Vds
-XM7N  d5n  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ three load-reference units
+XMT   tail vbn        vss  vss sg13_lv_nmos w=48u l=1u    ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u  $ 120 uA, twelve reference units
+XM1P  s1p  inp        tail vss sg13_lv_nmos w=40u l=0.5u  ng=8  as=9.1p  ad=7.6p  ps=53.6u pd=43u    $ near weak inversion, gm for noise
+XM1N  s1n  inn        tail vss sg13_lv_nmos w=40u l=0.5u  ng=8  as=9.1p  ad=7.6p  ps=53.6u pd=43u    $ matched pair
+XM3P  x1p  vbn_casc   s1p  vss sg13_lv_nmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ long for output resistance
+XM3N  x1n  vbn_casc   s1n  vss sg13_lv_nmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p  ps=42.9u pd=32.3u  $ six bias-diode fingers
+XM5P  x1p  vbp_casc   d5p  vdd sg13_lv_pmos w=36u l=0.3u  ng=12 as=7.74p ad=6.84p ps=47.2u pd=40.6u  $ six bias-diode units
+XM5N  x1n  vbp_casc   d5n  vdd sg13_lv_pmos w=36u l=0.3u  ng=12 as=7.74p ad=6.84p ps=47.2u pd=40.6u  $ wide for Vsd at fast_hot
+XM7P  d5p  gate_first vdd  vdd sg13_lv_pmos w=60u l=1u    ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ 60 uA at 0.25 V Vds
+XM7N  d5n  gate_first vdd  vdd sg13_lv_pmos w=60u l=1u    ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ six load-reference units
 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
@@ -32,32 +32,32 @@ XM7N  d5n  gate_first vdd  vdd sg13_lv_pmos w=30u l=1u    ng=6  as=7.2p  ad=5.7p
 * A 40 um by 3 um sink halves its gds and adds 2.5 dB of gain, but its lower
 * gm/Id leaves the output CMFB too weak to pull the outputs back after
 * preset, and startup latched at typical and 105 C.  The sinks stay wide.
-XM6P  outp x1p        vdd  vdd sg13_lv_pmos w=100u l=0.35u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ 100 uA, Vsg low for headroom, 0.35 um for gds
-XM6N  outn x1n        vdd  vdd sg13_lv_pmos w=100u l=0.35u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u $ matched
-XM8P  outp gate_out   vss  vss sg13_lv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ 100 uA, long for second-stage gain
-XM8N  outn gate_out   vss  vss sg13_lv_nmos w=80u l=2u    ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ ten sink-diode units
-XCCP  s1p  outp       cap_cmim w=22.1u l=22.1u                                                    $ 0.8 pF, 80 MHz GBW
-XCCN  s1n  outn       cap_cmim w=22.1u l=22.1u                                                    $ matched
+XM6P  outp x1p        vdd  vdd sg13_lv_pmos w=120u l=0.35u ng=24 as=24.3p ad=22.8p ps=140u pd=129u $ 120 uA, Vsg low for headroom, 0.35 um for gds
+XM6N  outn x1n        vdd  vdd sg13_lv_pmos w=120u l=0.35u ng=24 as=24.3p ad=22.8p ps=140u pd=129u $ matched
+XM8P  outp gate_out   vss  vss sg13_lv_nmos w=96u l=2u    ng=24 as=19.4p ad=18.2p ps=114u pd=105u  $ 120 uA, long for second-stage gain
+XM8N  outn gate_out   vss  vss sg13_lv_nmos w=96u l=2u    ng=24 as=19.4p ad=18.2p ps=114u pd=105u  $ twelve sink-diode units
+XCCP  s1p  outp       cap_cmim w=31.3u l=31.3u                                                    $ 1.6 pF, twice gm1 at 80 MHz GBW
+XCCN  s1n  outn       cap_cmim w=31.3u l=31.3u                                                    $ matched
 
 * ------------------------------------------------------------------------------
 * Output CMFB, sense and refresh capacitors
 * ------------------------------------------------------------------------------
-XCSOP out_tap_p   sense_out   cap_cmim w=10.6u l=10.6u  $ 200 fF, a third of the sink gates
-XCSON out_tap_n   sense_out   cap_cmim w=10.6u l=10.6u  $ matched
-XCOAP oa_p_top    oa_p_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
-XCOAN oa_n_top    oa_n_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
-XCOBP ob_p_top    ob_p_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
-XCOBN ob_n_top    ob_n_bot    cap_cmim w=10.6u l=10.6u  $ 200 fF, equal to the sense
+XCSOP out_tap_p   sense_out   cap_cmim w=11.6u l=11.6u  $ 240 fF, a third of the sink gates
+XCSON out_tap_n   sense_out   cap_cmim w=11.6u l=11.6u  $ matched
+XCOAP oa_p_top    oa_p_bot    cap_cmim w=11.6u l=11.6u  $ 240 fF, equal to the sense
+XCOAN oa_n_top    oa_n_bot    cap_cmim w=11.6u l=11.6u  $ 240 fF, equal to the sense
+XCOBP ob_p_top    ob_p_bot    cap_cmim w=11.6u l=11.6u  $ 240 fF, equal to the sense
+XCOBN ob_n_top    ob_n_bot    cap_cmim w=11.6u l=11.6u  $ 240 fF, equal to the sense
 
 * ------------------------------------------------------------------------------
 * First-stage CMFB, sense and refresh capacitors
 * ------------------------------------------------------------------------------
-XCSFP first_tap_p sense_first cap_cmim w=7.2u l=7.2u  $ 100 fF, near the second-stage gate
-XCSFN first_tap_n sense_first cap_cmim w=7.2u l=7.2u  $ matched
-XCFAP fa_p_top    fa_p_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
-XCFAN fa_n_top    fa_n_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
-XCFBP fb_p_top    fb_p_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
-XCFBN fb_n_top    fb_n_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sense
+XCSFP first_tap_p sense_first cap_cmim w=10.2u l=10.2u  $ 200 fF, CM margin against the loads' gates
+XCSFN first_tap_n sense_first cap_cmim w=10.2u l=10.2u  $ matched
+XCFAP fa_p_top    fa_p_bot    cap_cmim w=10.2u l=10.2u  $ 200 fF, equal to the sense
+XCFAN fa_n_top    fa_n_bot    cap_cmim w=10.2u l=10.2u  $ 200 fF, equal to the sense
+XCFBP fb_p_top    fb_p_bot    cap_cmim w=10.2u l=10.2u  $ 200 fF, equal to the sense
+XCFBN fb_n_top    fb_n_bot    cap_cmim w=10.2u l=10.2u  $ 200 fF, equal to the sense
 
 * ------------------------------------------------------------------------------
 * Refresh switches, output loop
@@ -66,7 +66,7 @@ XCFBN fb_n_top    fb_n_bot    cap_cmim w=7.2u l=7.2u  $ 100 fF, equal to the sen
 * phase2; set B does the reverse, so the loop is refreshed every half period.
 * Each refresh removes only a few percent of a balance error, since the
 * sink gates hang about 3 pF on the sense node, so preset sets the balance.
-XSO01N oa_p_top    phase1   vcm         vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 200 fF in 100 ns
+XSO01N oa_p_top    phase1   vcm         vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 240 fF in 100 ns
 XSO01P oa_p_top    phase1_b vcm         vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mobility ratio
 XSO02N oa_p_bot    phase1   vbn_sink    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
 XSO02P oa_p_bot    phase1_b vbn_sink    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
@@ -102,7 +102,7 @@ XSO16P ob_n_bot    phase1_b sense_out   vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=
 * ------------------------------------------------------------------------------
 * Refresh switches, first-stage loop
 * ------------------------------------------------------------------------------
-XSF01N fa_p_top    phase1   vw_ref      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 100 fF in 100 ns
+XSF01N fa_p_top    phase1   vw_ref      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 200 fF in 100 ns
 XSF01P fa_p_top    phase1_b vw_ref      vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ mobility ratio
 XSF02N fa_p_bot    phase1   vbp_load    vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ refresh switch
 XSF02P fa_p_bot    phase1_b vbp_load    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ refresh switch
@@ -154,13 +154,13 @@ XST3N x1p         preset_b first_tap_p vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0
 XST3P x1p         preset   first_tap_p vdd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ mobility ratio
 XST4N x1n         preset_b first_tap_n vss sg13_lv_nmos w=2u   l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small on the first-stage output
 XST4P x1n         preset   first_tap_n vdd sg13_lv_pmos w=4u   l=0.3u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ mobility ratio
-XSP1N out_tap_p   preset   vcm      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 200 fF in rst
+XSP1N out_tap_p   preset   vcm      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 240 fF in rst
 XSP1P out_tap_p   preset_b vcm      vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
-XSP2N out_tap_n   preset   vcm      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 200 fF in rst
+XSP2N out_tap_n   preset   vcm      vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 240 fF in rst
 XSP2P out_tap_n   preset_b vcm      vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
-XSP3N first_tap_p preset   vw_ref   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 100 fF in rst
+XSP3N first_tap_p preset   vw_ref   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 200 fF in rst
 XSP3P first_tap_p preset_b vw_ref   vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
-XSP4N first_tap_n preset   vw_ref   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 100 fF in rst
+XSP4N first_tap_n preset   vw_ref   vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 200 fF in rst
 XSP4P first_tap_n preset_b vw_ref   vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio
 XSP5N gate_out    preset   vbn_sink vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ sink gates in rst
 XSP5P gate_out    preset_b vbn_sink vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mobility ratio

@@ -33,11 +33,11 @@ XBB vcm vcm outp outn amp_inn amp_inp vrefp vrefn vcm
 * ------------------------------------------------------------------------------
 * The equalizer clears the differential charge on the amplifier inputs in
 * the gap between the main phases, where no bank closes the loop.
-XR1 outp    amp_inn tie      vddd vss tgate
-XR2 outn    amp_inp tie      vddd vss tgate
+XR1 outp    amp_inn tie      vddd vss tgate_small
+XR2 outn    amp_inp tie      vddd vss tgate_small
 XH1 amp_inp vcm     hold     vddd vss tgate
 XH2 amp_inn vcm     hold     vddd vss tgate
-XE1 amp_inp amp_inn equalize vddd vss tgate
+XE1 amp_inp amp_inn equalize vddd vss tgate_small
 
 * ------------------------------------------------------------------------------
 * Comparator selector

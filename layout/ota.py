@@ -22,13 +22,13 @@ OUTPUT = os.environ.get("OTA_GDS", "build/gds/ota.gds")
 # the fingers of one PCell, and the rows below place the units one at a time.
 #  size             kind    w      l      ng  unit
 SIZE = {
-    "tail":        ("nmos", 24.0,  1.0,   6,  6),   # one block on the axis
-    "input":       ("nmos", 20.0,  0.5,   4,  1),   # single fingers for ABBA over BAAB
-    "cascode":     ("nmos", 15.0,  1.0,   3,  1),   # single fingers, interdigitated
-    "load_casc":   ("pmos", 18.0,  0.3,   6,  2),   # pairs of fingers share a drain
-    "load":        ("pmos", 30.0,  1.0,   6,  2),   # pairs of fingers share a drain
-    "driver":      ("pmos", 100.0, 0.35,  20, 2),   # pairs of fingers share a drain
-    "sink":        ("nmos", 80.0,  2.0,   20, 2),   # two rows of ten units
+    "tail":        ("nmos", 48.0,  1.0,   12, 12),  # one block on the axis
+    "input":       ("nmos", 40.0,  0.5,   8,  1),   # single fingers for ABBA over BAAB
+    "cascode":     ("nmos", 30.0,  1.0,   6,  1),   # single fingers, interdigitated
+    "load_casc":   ("pmos", 36.0,  0.3,   12, 2),   # pairs of fingers share a drain
+    "load":        ("pmos", 60.0,  1.0,   12, 2),   # pairs of fingers share a drain
+    "driver":      ("pmos", 120.0, 0.35,  24, 2),   # pairs of fingers share a drain
+    "sink":        ("nmos", 96.0,  2.0,   24, 2),   # two rows of twelve units
     "refresh_n":   ("nmos", 0.5,   0.13,  1,  1),   # CMFB refresh switch
     "refresh_p":   ("pmos", 1.0,   0.13,  1,  1),   # mobility ratio
     "tap_n":       ("nmos", 2.0,   0.3,   1,  1),   # sense tap switch
@@ -37,9 +37,9 @@ SIZE = {
     "preset_p":    ("pmos", 2.0,   0.13,  1,  1),   # mobility ratio
     "inverter_n":  ("nmos", 0.5,   0.13,  1,  1),   # local inverter
     "inverter_p":  ("pmos", 1.0,   0.13,  1,  1),   # balanced edges
-    "miller":      ("cmim", 22.1,  22.1),            # 0.8 pF
-    "sense_out":   ("cmim", 10.6,  10.6),            # 200 fF
-    "sense_first": ("cmim", 7.2,   7.2),             # 100 fF
+    "miller":      ("cmim", 31.3,  31.3),            # 1.6 pF
+    "sense_out":   ("cmim", 11.6,  11.6),            # 240 fF
+    "sense_first": ("cmim", 10.2,  10.2),            # 200 fF
 }
 
 # ------------------------------------------------------------------------------
@@ -157,12 +157,12 @@ PROBED = ["x1p", "x1n"]
 ROWS = [
     ("cmim", "CCP CCN"),
     ("nmos", "MT"),
-    ("nmos", "DL M1P M1N M1N M1P DL"),
-    ("nmos", "DL M1N M1P M1P M1N DL"),
-    ("nmos", "M3P M3N M3P M3N M3P M3N"),
-    ("pmos", "M5P M5N M5P M5N M5P M5N"),
-    ("pmos", "M7P M7N M7P M7N M7P M7N"),
-    ("pmos", "M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N"),
+    ("nmos", "DL M1P M1N M1N M1P M1P M1N M1N M1P DL"),
+    ("nmos", "DL M1N M1P M1P M1N M1N M1P M1P M1N DL"),
+    ("nmos", "M3P M3N M3P M3N M3P M3N M3P M3N M3P M3N M3P M3N"),
+    ("pmos", "M5P M5N M5P M5N M5P M5N M5P M5N M5P M5N M5P M5N"),
+    ("pmos", "M7P M7N M7P M7N M7P M7N M7P M7N M7P M7N M7P M7N"),
+    ("pmos", "M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N M6P M6N"),
     ("pmos", "SO12P SO11P SO10P SO09P SO04P SO03P SO02P SO01P ST1P SP1P SP5P "
              "I3P SP2P ST2P SO05P SO06P SO07P SO08P SO13P SO14P SO15P SO16P"),
     ("pmos", "I1P SF12P SF11P SF10P SF09P SF04P SF03P SF02P SF01P ST3P SP3P SP6P "
@@ -171,8 +171,8 @@ ROWS = [
              "SP4N ST4N SF05N SF06N SF07N SF08N SF13N SF14N SF15N SF16N I2N"),
     ("nmos", "SO12N SO11N SO10N SO09N SO04N SO03N SO02N SO01N ST1N SP1N SP5N "
              "I3N SP2N ST2N SO05N SO06N SO07N SO08N SO13N SO14N SO15N SO16N"),
-    ("nmos", "M8P M8N M8P M8N M8P M8N M8P M8N M8P M8N"),
-    ("nmos", "M8N M8P M8N M8P M8N M8P M8N M8P M8N M8P"),
+    ("nmos", "M8P M8N M8P M8N M8P M8N M8P M8N M8P M8N M8P M8N"),
+    ("nmos", "M8N M8P M8N M8P M8N M8P M8N M8P M8N M8P M8N M8P"),
     ("cmim", "COAP CSOP CSON COAN"),
     ("cmim", "COBP CSFP CSFN COBN"),
     ("cmim", "CFBP CFAP CFAN CFBN"),
