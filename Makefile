@@ -19,7 +19,7 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test layout layout-plot controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records budget clean
+.PHONY: all test layout layout-plot controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records residue-curve budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -133,6 +133,22 @@ records: layout
 	-$(SIGNOFF) sim signoff/chordcycle.toml model -j $(JOBS) --samples $(RECORD_SAMPLES) --out build/records \
 	    > build/records_sim.log
 	$(PYTHON) -m model.records build/records/spec/model --plots doc/plots | tee build/records.txt
+
+# The model's residue curve is the residue_curve bench once at each model
+# corner without mismatch, on the extracted amplifier, written with the
+# sha256 of its sources.  It takes about 3.5 CPU-minutes with the
+# extraction, 70 CPU-seconds a corner.  Run it after any change to the
+# stage's cells and commit the file, since a test fails on a curve older
+# than its sources.
+CURVE_CORNERS := typ,slow_cold,fast_hot
+CURVE_JOBS    ?= 3
+
+residue-curve: layout
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chordcycle.toml residue_curve --corner $(CURVE_CORNERS) -j $(CURVE_JOBS) \
+	    --out build/residue_curve > build/residue_curve.log 2>&1 || { cat build/residue_curve.log; exit 1; }
+	$(PYTHON) scripts/write_residue_curve.py build/residue_curve/spec/residue_curve \
+	    --corners $(CURVE_CORNERS) --out model/residue_curve.csv
 
 ron: doc/plots/ron.png
 

@@ -133,6 +133,7 @@ review:
 | `make controller-bench` | the controller's self-checking bench and reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, with its slacks and route violations |
 | `make records` | the model at every corner, nominal and ten mismatch samples: SNDR, INL and DNL, untrimmed offset and gain error, and the plots `doc/plots/spectrum.png`, `linearity.png` and `residue.png` |
+| `make residue-curve` | the stage's residue at eleven levels for each decision at typ, slow_cold and fast_hot without mismatch, written to `model/residue_curve.csv` with the sha256 of its sources for the model, about 3.5 CPU-minutes in three parallel runs. Run it and commit the file after any change to the stage's cells, since a test fails on an older curve |
 | `make crossings` | amp_loop, settle, startup and convert at the eight corner crossings of `signoff/crossings.toml` |
 | `make mismatch` | convert with mismatch at three seeds and three inputs at typ, and the converter's untrimmed offset and gain error |
 | `make ron` | switch resistance from 0.35 to 0.85 V at ss, 1.08 V, -20 C, and its plot `doc/plots/ron.png` |
@@ -145,12 +146,12 @@ review:
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | the amplifier's layout script, its rule script and its plot script |
-| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, tracking, ota_gain, ron |
-| `model/` | the Python model, its command bench, the convert bench that runs it beside the transistors, and the records |
+| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, residue_curve, tracking, ota_gain, ron |
+| `model/` | the Python model, its command bench, the convert bench that runs it beside the transistors, the records and the stage's measured residue curve |
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | the controller's OpenROAD flow script and its constraints |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `budget/` | the error budget in Python |
 | `tests/` | pytest tests, the controller's Icarus benches and their runner, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `scripts/` | the phases netlist writer, the controller's case writer, the converter error fit and the Ron plot |
+| `scripts/` | the phases netlist writer, the controller's case writer, the residue curve writer, the converter error fit and the Ron plot |
 | `doc/` | datasheet, design review, design failures and plots |
