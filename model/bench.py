@@ -4,16 +4,19 @@
 """The model's command bench.  At the corner and mismatch sample that signoff
 gives, it runs the block benches, builds the parameters, converts a -1 dBFS
 sine near 250 kHz and prints sndr_db and noise_uv.  Noise comes from .noise
-and kT/C, an estimate, since ngspice has no periodic noise analysis."""
+and kT/C, an estimate, since ngspice has no periodic noise analysis.  The
+stage's residue curve is the corner's committed one, measured without
+mismatch, and each run scales it by its own stage_gain."""
 
 import json
 import os
 import sys
+from dataclasses import asdict, fields
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks
+from . import blocks, curve
 from .converter import BOLTZMANN, Parameters, convert, input_noise
 from .raw import RawError, read_raw
 from .spectrum import coherent_sine, largest_prime_below, sndr_db
@@ -72,6 +75,7 @@ def block_parameters():
         sample_noise   = sample_noise,
         residue_noise  = amp_noise,
         tracking_delay = tracking_delays(folder / "tracking.raw", tracking["source_ohm"], capacitance),
+        residue_curve  = curve.corner_rows(os.environ["SIGNOFF_CORNER"]),
     )
 
 
@@ -94,11 +98,14 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in vars(parameters).items():
-        if name != "tracking_delay":
-            print(f"parameter {name} {value:.6g}")
+    for item in fields(parameters):
+        value = getattr(parameters, item.name)
+        if isinstance(value, list):
+            print(f"parameter {item.name} {len(value)} points")
+        else:
+            print(f"parameter {item.name} {value:.6g}")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    (folder / "parameters.json").write_text(json.dumps(vars(parameters), indent=1) + "\n")
+    (folder / "parameters.json").write_text(json.dumps(asdict(parameters), indent=1) + "\n")
 
     codes = sine_codes(parameters, seed)
     print(f"sndr_db = {sndr_db(codes, CYCLES):.3f}")

@@ -4,7 +4,7 @@
 """One conversion of the cyclic converter as its equations.
 
     r_0 = vin + e_0
-    r_k = G (r_(k-1) - d_k Vref Cs / (Cs + Cf)) + e_k,   k = 1 .. 9
+    r_k = G (r_(k-1) + c(d_k, r_(k-1)) - d_k Vref Cs / (Cs + Cf)) + e_k,   k = 1 .. 9
     d_k = hi_k + lo_k - 1,  hi_k = r_(k-1) > t_high,  lo_k = r_(k-1) > t_low
     code = (HI + LO + 1) >> 1,  HI = sum hi_k 2^(10 - k),  LO likewise
 
@@ -13,11 +13,17 @@ holds the amplifier's offset, the residue error at the sampling instant
 and the noise of residue k.  An offset that holds amp_inp above amp_inn
 lowers each residue by (1 + Cs/Cf) times the offset, since the positive
 side's capacitors meet at amp_inn.
+
+c(d, x) is the departure of the stage's measured residue curve from its
+two-point line at decision d, referred to the stage input.  It is zero
+without a curve, and G stays the run's own two-point gain either way.
 """
 
 from dataclasses import dataclass, field
 
 import numpy as np
+
+from .curve import Departure
 
 BOLTZMANN = 1.380649e-23
 RESOLUTION = 10
@@ -42,6 +48,11 @@ class Parameters:
     residue_noise:    float = 0.0       # rms of each residue as held, amplifier and kT/C, V
     tracking_delay:   list = field(default_factory=list)   # (level V, delay s) per side
     common_mode:      float = 0.6       # input common mode, V
+    residue_curve:    list = field(default_factory=list)   # (d, level V, input V, residue V) rows, none is straight
+
+    # Checked once here, so a bad curve stops the model before converting.
+    def __post_init__(self):
+        self.departure = Departure(self.residue_curve)
 
     @property
     def offset_gain(self):
@@ -85,8 +96,9 @@ def decide(parameters, residue):
 
 
 def residue_step(parameters, residue, decision):
-    """Ideal amplify phase with the finite settling of the residue."""
-    target = parameters.gain * (residue - decision * parameters.reference * parameters.dac_fraction)
+    """Amplify phase on the stage's curve with the finite settling of the residue."""
+    shaped = residue + parameters.departure(decision, residue)
+    target = parameters.gain * (shaped - decision * parameters.reference * parameters.dac_fraction)
     target -= parameters.offset_gain * parameters.amp_offset
     return target - parameters.settling * (target - residue)
 
