@@ -35,6 +35,7 @@ SOURCES = (
     "layout/ota.py",
     "cells/bank.spice",
     "cells/tgate.spice",
+    "cells/tgate_small.spice",
     "cells/comparator.spice",
     "cells/ladder.spice",
     "cells/bias.spice",
