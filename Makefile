@@ -19,7 +19,7 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test layout layout-plot controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records residue-curve budget clean
+.PHONY: all test layout layout-plot controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records residue-curve noise-contributors plot-packages budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -128,7 +128,7 @@ crossings: layout $(CONTROLLER)
 # them for linearity, spectra and the untrimmed offset and gain error.
 RECORD_SAMPLES ?= 10
 
-records: layout
+records: layout plot-packages
 	mkdir -p build
 	-$(SIGNOFF) sim signoff/chordcycle.toml model -j $(JOBS) --samples $(RECORD_SAMPLES) --out build/records \
 	    > build/records_sim.log
@@ -150,9 +150,26 @@ residue-curve: layout
 	$(PYTHON) scripts/write_residue_curve.py build/residue_curve/spec/residue_curve \
 	    --corners $(CURVE_CORNERS) --out model/residue_curve.csv
 
+# The held residue's noise at fast_hot, ranked by silencing one group of
+# devices at a time in amp_offset's .noise on the schematic, about 40
+# CPU-seconds.
+noise-contributors:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chordcycle.toml amp_offset --schematic --samples 0 --corner fast_hot \
+	    --out build/noise > build/noise_sim.log 2>&1 || { cat build/noise_sim.log; exit 1; }
+	$(PYTHON) scripts/noise_contributors.py build/noise/spec/amp_offset/fast_hot --jobs $(JOBS) \
+	    > build/noise_contributors.txt; status=$$?; cat build/noise_contributors.txt; exit $$status
+
+# The plots need matplotlib, which CI does not use, so these targets install
+# it themselves.
+PLOT_PACKAGES := matplotlib==3.11.2
+
+plot-packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check "$(PLOT_PACKAGES)"
+
 ron: doc/plots/ron.png
 
-doc/plots/ron.png: benches/ron.sp cells/tgate.spice scripts/plot_ron.py
+doc/plots/ron.png: benches/ron.sp cells/tgate.spice scripts/plot_ron.py | plot-packages
 	mkdir -p build/ron
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/ron/
 	cd build/ron && ngspice -b ../../benches/ron.sp > ron.log 2>&1 || { cat ron.log; exit 1; }

@@ -8,13 +8,13 @@ from pathlib import Path
 
 from .error_budget import budget, format_table
 
-NOMINAL = Path(__file__).resolve().parent.parent / "tests" / "cases" / "budget_nominal.toml"
+MEASURED = Path(__file__).resolve().parent / "measured.toml"
 
 
 def main(arguments=None):
-    """Print the budget of an input file, the nominal one by default."""
+    """Print the budget of an input file, this release's measured one by default."""
     parser = argparse.ArgumentParser(prog="python3 -m budget", description="error and noise budget")
-    parser.add_argument("inputs", nargs="?", default=NOMINAL, help="TOML file of budget inputs")
+    parser.add_argument("inputs", nargs="?", default=MEASURED, help="TOML file of budget inputs")
     options = parser.parse_args(arguments)
     try:
         table = budget(options.inputs)

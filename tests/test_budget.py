@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from budget import budget
+from model.converter import Parameters, input_noise
 from budget.error_budget import (capacitor_mismatch, comparator_allowance, comparator_redundancy,
                                  finite_gain_error, input_referred_residue_error, kelvin,
                                  kt_over_c_noise, later_residue_noise, lsb_size, noise_allowance,
@@ -141,3 +142,25 @@ def test_corner_missing_from_a_pair(nominal):
     nominal["sample_capacitance"] = {"typ": 1.0e-12}
     with pytest.raises(ValueError, match="slow_cold"):
         budget(nominal)
+
+
+# ------------------------------------------------------------------------------
+# This release's measured budget against the model
+# ------------------------------------------------------------------------------
+
+MEASURED = Path(__file__).parent.parent / "budget" / "measured.toml"
+BY_CORNER = ("temperature_celsius", "sample_capacitance", "amplifier_noise", "settling_error")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow_cold", "fast_hot"])
+def test_measured_budget_adds_up_as_the_model(corner):
+    with open(MEASURED, "rb") as file:
+        inputs = tomllib.load(file)
+    for key in BY_CORNER:
+        inputs[key] = {corner: inputs[key][corner]}
+    table = budget(inputs)
+
+    # The model's held residue noise is twice the first residue's input share.
+    parameters = Parameters(sample_noise=table["kt_over_c"].value,
+                            residue_noise=2 * table["amplifier_first"].value)
+    assert table["total_noise"].value == pytest.approx(input_noise(parameters), rel=1e-9)
