@@ -139,7 +139,7 @@ def variant(run_folder, work, name, groups):
         cells += "\n" + bank.group(0).replace(".subckt bank ", f".subckt bank_{letter} ", 1).replace(
             ".ends bank", f".ends bank_{letter}") + "\n"
     quiet = quiet_library(work)
-    for gate in ("tgate", "tgate_small"):
+    for gate in re.findall(r"(?m)^\.subckt (tgate\w*) ", cells):
         cells += "\n" + quiet_copy(cells, gate)
     for cell in set(re.findall(r"(?m)^\.subckt (sg13g2_\w+)", cells)):
         cells += quiet_copy(cells, cell)
