@@ -22,6 +22,11 @@ from .raw import RawError, read_figures
 STOPPED = "the transient stopped at"
 TOLERANCE = ("set xtrtol=5", "set xtrtol=1")
 
+# The model here needs the amplifier's offset alone, so its run leaves out
+# the residue noise analysis, about 40 % of that bench's time.
+NOISE = ("noise v(held) vinp dec 20 500k 100g\nsetplot noise2\n"
+         "let amp_noise_uv = 1e6*onoise_total\nprint amp_noise_uv\n", "")
+
 
 def retry(folder):
     for name in ("run.sp", "run.log"):
@@ -29,9 +34,15 @@ def retry(folder):
     return blocks.simulate("convert", folder, "run.sp", "run.log", edits=[TOLERANCE])
 
 
+def amplifier_offset():
+    """amp_offset_mv from an amp_offset run without its noise analysis."""
+    work = blocks.environment()[2] / "amp_offset"
+    output = blocks.simulate("amp_offset", work, edits=[NOISE])
+    return read_figures(output, ["amp_offset_mv"])["amp_offset_mv"]
+
+
 def convert_parameters(figures):
     """Parameters from the convert run and the block runs."""
-    amplifier, _ = blocks.run("amp_offset", ["amp_offset_mv"])
     stage, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
     gain = stage["gain"]
     return Parameters(
@@ -40,7 +51,7 @@ def convert_parameters(figures):
         dac_fraction = (gain - 1) / gain,
         trip_high    = figures["threshold_v"],
         trip_low     = -figures["threshold_v"],
-        amp_offset   = amplifier["amp_offset_mv"] * 1e-3,
+        amp_offset   = amplifier_offset() * 1e-3,
         settling     = stage["settling_fraction"],
     )
 
