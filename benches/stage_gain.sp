@@ -24,6 +24,11 @@ stage_gain : stage gain from the capacitor ratio
 * nominal ratio error by 0.002 %.
 .option klu reltol=1e-3
 
+* The operating point never converges by plain Newton iteration here and
+* goes on to gmin stepping after 100 iterations.  noopiter starts with the
+* gmin stepping, and every figure stayed the same at the three corners.
+.option noopiter
+
 .param t0     = 800n
 .param t1     = 1200n
 .param level  = 0.2
@@ -112,7 +117,13 @@ XS inp inn vrefp vrefn vcm thp thn vw_ref iref vbn_sink vbn_casc vbp_casc vbp_lo
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vcm)
-tran 1n 1400n
+* Most steps sat at the print step's 1 ns ceiling through the quiet parts
+* of each phase.  A ceiling of 5 ns takes about a third off the run.  The
+* nominal ratio error moved by at most 0.0025 % at the three corners, as
+* much as KLU at 1e-3 moved it against 1e-4.  Over ten samples a corner,
+* one sample's ratio error moved by up to 0.008 %, as a 2 ns ceiling also
+* moved it, and the sigma by at most 0.0016 %.
+tran 1n 1400n 0 5n
 
 * ------------------------------------------------------------------------------
 * Residues and sampled inputs
