@@ -105,7 +105,11 @@ set xtrtol=5
 save v(hi) v(lo) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.outp) v(xdut.outn) v(xdut.a_topvcm) v(xdut.b_topvcm) i(vdd) i(vddd) i(vrefp) i(vrefn) v(vdd) v(vddd) v(refp_src) v(refn_src) v(iref) v(clk1) v(clk2)
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(vrefp) v(vrefn) v(xdut.thp) v(xdut.thn)
-tran 1n 1.71u
+* A step ceiling of 2 ns in place of the print step's 1 ns takes about 7 %
+* of the Newton iterations off a run.  Over nine runs at the three corners
+* the codes stayed and the residue error moved by at most 0.009 mV.  A
+* ceiling of 3 ns moved it by 0.012 mV at fast_hot and -0.4682617 V.
+tran 1n 1.71u 0 2n
 
 * A transient cut short by a time-step failure prints no figure, since the
 * reads past its end would find nothing and leave earlier values standing.
