@@ -34,16 +34,11 @@ def retry(folder):
     return blocks.simulate("convert", folder, "run.sp", "run.log", edits=[TOLERANCE])
 
 
-def amplifier_offset():
-    """amp_offset_mv from an amp_offset run without its noise analysis."""
-    work = blocks.environment()[2] / "amp_offset"
-    output = blocks.simulate("amp_offset", work, edits=[NOISE])
-    return read_figures(output, ["amp_offset_mv"])["amp_offset_mv"]
-
-
 def convert_parameters(figures):
-    """Parameters from the convert run and the block runs."""
-    stage, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
+    """Parameters from the convert run and the block runs, which the
+    inputs of one corner and sample share."""
+    stage = blocks.shared("stage_gain", ["gain", "settling_fraction"])
+    amplifier = blocks.shared("amp_offset", ["amp_offset_mv"], edits=[NOISE])
     gain = stage["gain"]
     return Parameters(
         reference    = figures["reference_v"],
@@ -51,7 +46,7 @@ def convert_parameters(figures):
         dac_fraction = (gain - 1) / gain,
         trip_high    = figures["threshold_v"],
         trip_low     = -figures["threshold_v"],
-        amp_offset   = amplifier_offset() * 1e-3,
+        amp_offset   = amplifier["amp_offset_mv"] * 1e-3,
         settling     = stage["settling_fraction"],
     )
 
