@@ -35,8 +35,8 @@ runs at each corner and mismatch sample. The datasheet is
  clk1, clk2, rst --> [phases] --> switch controls, strobe, DAC selects <---------------------------------------------+
 ```
 
-The leaf blocks are `tgate`, `ota`, `bank`, `comparator`, `ladder`, `bias`
-and `phases` in `cells/`, and the controller is `rtl/controller.sv`.
+The leaf blocks are `tgate`, `tgate_small`, `ota`, `bank`, `comparator`,
+`ladder`, `bias` and `phases` in `cells/`, and the controller is `rtl/controller.sv`.
 `stage` holds the amplifier, both banks, both comparators, the selector,
 the reset switches and the summing-node equalizer, and `chordcycle` joins
 the stage's break pairs with wires and adds the ladder, bias, phases and
@@ -116,8 +116,8 @@ then the Python tests:
 ngspice, Icarus Verilog (13, with the libvvp that ngspice's d_cosim
 loads), KLayout, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts
 in `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit in
-`$PDK_ROOT` (default `/opt/pdk`). Python needs numpy, and matplotlib for
-the plots. Only its last line `SIGNOFF PASS` is signed off. Until every row is met, the run ends
+`$PDK_ROOT` (default `/opt/pdk`). Python needs numpy, and the plot
+targets install matplotlib themselves. Only its last line `SIGNOFF PASS` is signed off. Until every row is met, the run ends
 `SIGNOFF OPEN`, and `signoff/pending` lists what is still open with its
 reason and best figure. CI (`.ci/run`) installs what it uses, runs
 `make test` and prints `signoff/pending`.
@@ -138,7 +138,8 @@ review:
 | `make mismatch` | convert with mismatch at three seeds and three inputs at typ, and the converter's untrimmed offset and gain error |
 | `make ron` | switch resistance from 0.35 to 0.85 V at ss, 1.08 V, -20 C, and its plot `doc/plots/ron.png` |
 | `make overrange` | conversions at -0.6 V and +0.6 V, which must give codes 0 and 1023 |
-| `make budget` | the error and noise budget table |
+| `make noise-contributors` | the held residue's noise at fast_hot on the schematic, ranked by silencing one group of devices at a time |
+| `make budget` | the error and noise budget table, from this release's measured inputs in `budget/measured.toml` |
 
 ## 4. Layout of the repository
 
@@ -151,7 +152,7 @@ review:
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | the controller's OpenROAD flow script and its constraints |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `budget/` | the error budget in Python |
+| `budget/` | the error budget in Python and its measured inputs |
 | `tests/` | pytest tests, the controller's Icarus benches and their runner, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `scripts/` | the phases netlist writer, the controller's case writer, the residue curve writer, the converter error fit and the Ron plot |
+| `scripts/` | the phases netlist writer, the controller's case writer, the residue curve writer, the converter error fit, the noise ranking and the Ron plot |
 | `doc/` | datasheet, design review, design failures and plots |
