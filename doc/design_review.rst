@@ -529,3 +529,100 @@ the run named.
        ngspice's own tolerance of 1 for XSPICE devices passes there.
      - The convert command makes such a run once more at that tolerance
        (design failures, section 3.9).  Mismatch, section 5.
+
+7. Noise margin, residue curve and CI room
+==========================================
+
+The review of the drawn amplifier found thin margins where the drawn stage
+will take more: noise of 268 uV at fast_hot against 300 uV, the stretch
+SNDR at 58.05 dB against 59 dB, and CI at 199 of its 200 CPU minutes.
+This section gives the noise table that guided the changes, then each
+repair with the run that covers it.
+
+7.1 Noise contributors
+----------------------
+
+The table below ranks the contributors to the residue noise as the other
+bank holds it, from amp_offset's .noise at fast_hot on the schematic,
+``make noise-contributors``.  Each group's share is the total less the
+total with that group silenced, in power, since ngspice's per-device
+totals are wrong for the kit's devices (kit notes, section 2).  The groups
+add up to 99.4 % and 99.5 % of the two totals.  The first cut is the
+landed design before this section's changes, run from its own tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Group
+     - First cut, uV
+     - Share, %
+     - This release, uV
+     - Share, %
+   * - First-stage PMOS loads
+     - 288.2
+     - 45.4
+     - 193.4
+     - 41.7
+   * - Input pair
+     - 217.7
+     - 25.9
+     - 144.9
+     - 23.4
+   * - NMOS cascodes
+     - 129.4
+     - 9.2
+     - 95.6
+     - 10.2
+   * - Second stage
+     - 112.5
+     - 6.9
+     - 76.9
+     - 6.6
+   * - Bank B switches, its kT/C
+     - 96.0
+     - 5.0
+     - 72.7
+     - 5.9
+   * - CMFB switches and preset
+     - 78.5
+     - 3.4
+     - 66.4
+     - 4.9
+   * - Bank A top-plate switches
+     - 62.7
+     - 2.1
+     - 63.0
+     - 4.4
+   * - Bank A Cf and d = 0 switches
+     - 42.0
+     - 0.9
+     - 43.5
+     - 2.1
+   * - PMOS cascodes
+     - 24.3
+     - 0.3
+     - 18.6
+     - 0.4
+   * - Other switches, comparators, bias and tail
+     - 11.8
+     - 0.1
+     - 7.2
+     - 0.1
+   * - Total, held residue
+     - 427.6
+     - 100
+     - 299.7
+     - 100
+
+A single-pole estimate of the closed loop, kT/(beta Cc) for each side, gives
+about 170 uV for the first cut (gm1 near 0.7 mS, Cc 0.8 pF, feedback
+factor 0.45) and about 115 uV for this release (Cc 1.6 pF, feedback factor
+0.49 at fast_hot and 105 C from amp_loop).  The measured totals are 2.5
+and 2.6 times these.  The loads and the cascodes, whose noise the estimate
+leaves out, and the switches' kT/C make up the difference.  The switches
+are not the main source, so the noise was bought in the first stage: its
+widths and current doubled with Cc, which keeps the loop's bandwidth and
+halves the first stage's noise power, and the bank's capacitors grew from
+0.5 to 0.875 pF.  Design failures, section 4, gives the larger steps that
+failed.

@@ -536,3 +536,78 @@ changed nothing, so the bridges' events are not the cause.  Without
 passes but takes about 40 % longer.  The convert command now makes a run
 that stops short once more at that tolerance and keeps the stopped
 attempt beside it (run_stopped.sp and run_stopped.log).
+
+4. Failures met buying noise margin
+===================================
+
+The first stage was scaled to lower the held residue's noise, which was
+427.6 uV at fast_hot with the amplifier and its in-loop switches as its
+main part (design review, section 7).  Each entry gives the run's source,
+the schematic or the extracted amplifier, and its corner.
+
+4.1 A four and a three times first stage
+----------------------------------------
+
+With every first-stage width and Cc scaled by four (bias voltages as they
+were), the held residue's noise fell to 278 uV on the schematic, but
+settle missed by 17 mV at slow_cold and -20 C.  At three times, with the
+bank's capacitors at 0.75 pF, settle printed no figure at slow_cold and
+-20 C, since the held residue was 0.03 V in place of 0.47 V, and
+stage_gain's transient failed at fast_hot.  Twice the first stage is the
+largest that every corner settles with.
+
+4.2 Output common mode lost in the reset tie
+--------------------------------------------
+
+With the first stage doubled, the second stage and its sinks at 1.5 times,
+and all five switches on the summing nodes at a quarter size, settle
+printed no figure at slow_cold and -20 C.  During the reset tie, which the
+bench stretches by 400 ns, the output common mode fell from 0.68 to 0.12 V
+and took the amplifier's inputs and the tail with it, and the residue that
+followed was lost.  The hold switches back at full size did not help.  The
+wider sinks load the output CMFB's sense node, and with the CMFB
+capacitors scaled too the common-mode margin fell to 47.4 degrees there.
+The second stage is now 1.2 times with its CMFB capacitors 1.2 times.
+The reset tie and the equalizer take the quarter-size gate, the hold
+switches stay full size.
+
+4.3 Differential margin with 1 pF capacitors
+--------------------------------------------
+
+Cs and Cf of 1 pF each brought the noise to 188.9 uV at fast_hot, but the
+extracted amplifier's differential margin fell to 60.3 degrees at fast_hot
+and 105 C, and the pole pair to 2.9 times the crossover.  The bank B load
+of Cs + Cf on each output sets the second-stage pole.  The capacitors are
+0.875 pF each.
+
+4.4 amp_loop's operating point under KLU
+----------------------------------------
+
+On the extracted amplifier at slow_cold and -20 C the operating point for
+AC reached a state with the outputs at 1.06 V, the first-stage outputs at
+63 mV and the tail at 54 mV, and the differential gain read -69 dB, so no
+margin was printed.  ngspice's gmin and source stepping failed under KLU
+and its transient operating point found that state, with or without
+nodesets on every first-stage node.  The sparse solver's gmin stepping
+converges to the stage's own operating point.  amp_loop now runs its
+operating point and AC analyses on the sparse solver and switches to KLU
+for its clocked transient, which stops on the sparse solver at fast_hot
+and 105 C.
+
+4.5 First-stage common-mode margin
+----------------------------------
+
+With the loads doubled, their gates hang twice the capacitance on the
+first-stage CMFB, and its margin fell to 48.1 degrees at slow_cold and
+-20 C on the extracted amplifier.  Sense and refresh capacitors of 200 fF
+in place of 100 fF raised it to 57.3 degrees, but the taps on the
+first-stage outputs then took the differential margin to 59.87 degrees
+at fast_hot and 105 C.  The second stage at 1.2 times (4.2) brought it
+back to 62.1 degrees with the common-mode margin at 53.9 degrees.
+
+4.6 startup's time step at slow_cold
+------------------------------------
+
+On the new stage, startup stopped at 0.466 us at slow_cold and -20 C with a
+time step of 6e-21 s at vrefp.  The 1 Tohm shunt that convert and settle
+already carry lets it run, and the error there is 4.8 mV.
