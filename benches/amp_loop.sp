@@ -198,7 +198,10 @@ setplot $loop_run
 * -180 degrees, searched above the crossover.  The -180 degree line is
 * taken in the same turn as the phase at the crossover, since cph may carry
 * whole turns, and below the crossover the DC fixtures bend the phase.
+* A loop with no margin has no pair above its crossover, and pole_ratio
+* then prints 0.
 let dm_pair_phase = dm_phase - dm_pm_deg
+let dm_pair_hz = 0
 meas ac dm_pair_hz when dm_t_phase=$&dm_pair_phase cross=1 from=$&dm_crossover_hz
 let pole_ratio = dm_pair_hz/dm_crossover_hz
 set pole_ratio = $&pole_ratio
