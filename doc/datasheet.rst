@@ -189,52 +189,52 @@ with the extracted amplifier, or from the extracted amplifier alone.
      - ota_gain, extracted amplifier
    * - Differential-mode phase margin
      - at least 60 deg
-     - 62.6 deg
-     - fast_hot, -20 C
+     - 62.1 deg
+     - fast_hot, 105 C
      - amp_loop, extracted amplifier in the stage
    * - Common-mode phase margin, worse loop
      - at least 50 deg
-     - 60.8 deg
+     - 53.9 deg
      - slow_cold, -20 C
      - amp_loop, extracted amplifier in the stage
    * - Residue error 60 ns after a full-scale step
      - at most 0.5 mV
-     - 0.056 mV
-     - slow_cold, -20 C
+     - 0.105 mV
+     - slow_cold, 105 C
      - settle, whole converter, extracted amplifier
    * - Output common-mode error 5 us after the supply ramp
      - at most 10 mV
-     - 8.2 mV
+     - 8.9 mV
      - slow_cold, 105 C
      - startup, whole converter, extracted amplifier
    * - Sixteen DC inputs, typical corner
      - at most 4 LSB
      - 1 LSB
-     - typ
+     - typ, 0.3442383 V
      - convert, transistors with the controller
    * - Sixteen DC inputs, every corner, with the controller
      - at most 4 LSB
      - 1 LSB
-     - typ, 0.2817383 V
+     - typ, 0.3442383 V
      - convert, transistors with the controller
    * - Supply power while converting
      - at most 2.0 mW
-     - 0.496 mW
+     - 0.629 mW
      - typ
      - convert, transistors, averaged over h10 to h19
    * - SNDR, -1 dBFS sine near 250 kHz, with mismatch
      - at least 56 dB
-     - 58.05 dB
-     - fast_hot, sample 8
+     - 59.18 dB
+     - fast_hot, sample 7
      - model, parameters from block runs
    * - SNDR, stretch
      - at least 59 dB
-     - 58.05 dB, missed
-     - fast_hot, sample 8
+     - 59.18 dB
+     - fast_hot, sample 7
      - model, parameters from block runs
    * - Input-referred noise, estimate from .noise and kT/C
      - at most 300 uV
-     - 268 uV
+     - 192.8 uV
      - fast_hot
      - model, parameters from block runs
    * - Model against transistor codes, sixteen inputs
@@ -269,7 +269,7 @@ with the extracted amplifier, or from the extracted amplifier alone.
      - OpenROAD flow
 
 The project's own rows, with limits from the error budget, are given
-below. The residue error is the one row not met.
+below. Every one is met.
 
 .. list-table::
    :header-rows: 1
@@ -282,17 +282,17 @@ below. The residue error is the one row not met.
      - Source
    * - Residue error at the sampling instant, sixteen inputs
      - at most 0.85 mV
-     - 1.10 mV, missed
-     - slow_cold, -0.4682617 V
+     - 0.81 mV
+     - typ, -0.4682617 V
      - convert, transistors with the controller
    * - Amplifier output common mode in the clocked stage
      - within 50 mV
-     - 6.6 mV
+     - 6.2 mV
      - every corner
      - amp_loop, extracted amplifier in the stage
    * - Amplifier first-stage common mode in the clocked stage
      - within 50 mV
-     - 4.8 mV
+     - 4.3 mV
      - every corner
      - amp_loop, extracted amplifier in the stage
    * - Comparator trip point error, +125 mV, three sigma
@@ -307,13 +307,13 @@ below. The residue error is the one row not met.
      - comparator_trip, 15 samples, schematic
    * - Amplifier input-referred offset, three sigma
      - within 10 mV
-     - 5.9 mV
-     - fast_hot
+     - 4.1 mV
+     - slow_cold
      - amp_offset, 20 samples, extracted amplifier in the stage
    * - Cs/Cf ratio error, one sigma
      - at most 0.0775 %
-     - 0.052 %
-     - typ
+     - 0.043 %
+     - slow_cold
      - stage_gain, 10 samples, schematic
 
 6. Offset and gain error
@@ -347,11 +347,11 @@ hold other instances than the whole converter.
      - transistors, ``make mismatch``
    * - Without mismatch, every corner
      - +0.25 LSB
-     - +0.091 %
+     - +0.093 %
      - model, ``make records``
    * - Ten samples at each corner
-     - -6.72 LSB
-     - +0.093 %
+     - +4.57 LSB
+     - +0.094 %
      - model, ``make records``
 
 The offset of 0.25 LSB without mismatch is the fixed offset of the
@@ -374,7 +374,8 @@ leakage noise that rises without limit toward DC, which the converter
 clears every conversion.
 
 The table below gives the parts at each corner and the input-referred
-total, in which each residue's noise counts over its gain from the input.
+total, in which each residue's noise counts over its gain from the input,
+from the model bench's nominal runs in the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -385,17 +386,17 @@ total, in which each residue's noise counts over its gain from the input.
      - Each residue, rms
      - Input-referred total
    * - typ
-     - 98 uV
-     - 341 uV
-     - 220 uV
+     - 75 uV
+     - 238 uV
+     - 157 uV
    * - slow_cold
-     - 96 uV
-     - 284 uV
-     - 190 uV
+     - 73 uV
+     - 196 uV
+     - 135 uV
    * - fast_hot
-     - 115 uV
-     - 420 uV
-     - 268 uV
+     - 88 uV
+     - 297 uV
+     - 193 uV
 
 The SNDR comes from a 4096-point coherent FFT of the model's codes for a
 -1 dBFS sine in bin 2039, 248.9 kHz at 500 kS/s. The level of -1 dBFS
@@ -403,9 +404,16 @@ keeps the sine clear of the untrimmed offset. The model draws the noise
 above from seeded generators and delays each side's sample by its tracking
 time constant, which follows the tracking switch's resistance against
 level, so a moving input near Nyquist is sampled late by an amount that
-depends on its level. The SNDR is 58.80 dB at typ, 59.16 dB at slow_cold
-and 58.08 dB at fast_hot without mismatch (``make records``), and at least
-58.045 dB over the thirty samples of the sign-off.
+depends on its level. The stage's residue follows its measured curve
+(``make residue-curve``), whose departure from a straight line is at most
+35 uV at the input. The SNDR is 59.84 dB at typ, 59.92 dB at slow_cold and
+59.24 dB at fast_hot without mismatch (``make records``), and at least
+59.18 dB over the thirty samples of the sign-off.
+
+The amplifier's first stage and its Cc are twice the first cut's, at the
+same bandwidth, and the bank's capacitors are 0.875 pF each, which took the
+noise at fast_hot from 268 to 193 uV. The design review, section 7.1,
+ranks the contributors.
 
 .. figure:: plots/spectrum.png
 
@@ -416,13 +424,11 @@ and 58.08 dB at fast_hot without mismatch (``make records``), and at least
 
 The model's INL and DNL come from the transitions of a slow noiseless ramp
 of 65536 points across full scale, 0.016 LSB a point, with the parameters
-of each corner. Without mismatch the worst DNL is 0.057 LSB and the worst
-INL 0.089 LSB, both at fast_hot. With mismatch they are at most 0.154 LSB
-and 0.207 LSB (fast_hot, sample 1). One sample, slow_cold sample 5, steps
-down by one code once along the ramp, which was not looked into further.
-Full linearity on
-transistors is not run: one conversion takes more than two minutes of
-CPU.
+of each corner, from ``make records``. Without mismatch the worst DNL is
+0.089 LSB (fast_hot) and the worst INL 0.083 LSB (slow_cold). With mismatch
+they are at most 0.154 LSB (fast_hot, sample 7) and 0.164 LSB (slow_cold,
+sample 7), and no ramp steps down. Full linearity on transistors is not
+run: one conversion takes more than two minutes of CPU.
 
 .. figure:: plots/linearity.png
 
@@ -460,6 +466,9 @@ junction areas and estimated wire loads.
    * - Mismatch
      - ``make mismatch``
      - section 6 on transistors, with the controller
+   * - Residue curve
+     - ``make residue-curve``
+     - the stage's residue against its input, which the model follows
 
 10. Layout
 ==========
@@ -467,7 +476,7 @@ junction areas and estimated wire loads.
 The amplifier with its CMFB is drawn by ``layout/ota.py`` from the kit's
 PCells. The input pair is common-centroid in two rows with dummies at both
 ends, and the compensation and CMFB capacitors are mirrored about the axis
-of symmetry. The cell measures 128.3 um by 286.5 um, with zero DRC errors
+of symmetry. The cell measures 131.0 um by 300.7 um, with zero DRC errors
 and an LVS match.
 
 .. figure:: plots/ota_layout.png

@@ -502,10 +502,10 @@ the run named.
      - A model fitted to the converter's own residues would agree with the
        transistors by construction.
      - The convert bench gives the model the amplifier's offset from
-       amp_offset at the same corner and sample, the stage gain from the
-       bank's drawn capacitors, and the reference and comparator
-       thresholds averaged over the converting half of its own run, not
-       its residues.
+       amp_offset and the stage gain and settling from stage_gain at the
+       same corner and sample (the bank's drawn capacitors until section
+       7.2, S3), and the reference and comparator thresholds averaged
+       over the converting half of its own run, not its residues.
      - model_agreement, sign-off.
    * - C4
      - Mismatch seeds of the model and of the whole converter draw
@@ -626,3 +626,223 @@ widths and current doubled with Cc, which keeps the loop's bandwidth and
 halves the first stage's noise power, and the bank's capacitors grew from
 0.5 to 0.875 pF.  Design failures, section 4, gives the larger steps that
 failed.
+
+7.2 Repairs and findings
+------------------------
+
+The table below gives each repair of this release and the findings B2, B4
+and B5 of the plan for the drawn stage, with the fix and the covering run.
+Runs named "sign-off" are the CI run of section 7.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S1
+     - CI took 199 CPU minutes, with no room for the drawn stage and the
+       modes (about 55 CPU minutes more).
+     - serious
+     - convert's block runs, stage_gain and amp_offset, depend on the
+       corner and the sample alone, so the sixteen inputs of a corner and
+       sample share one run of each (a folder named by the deck's
+       content, under a lock, inside the sign-off's own output).
+       convert's step ceiling is 2 ns and its amp_offset run leaves out
+       the noise analysis.  stage_gain takes a 5 ns ceiling and starts its
+       operating point with gmin stepping.  No row, corner, temperature or
+       sample was dropped.
+     - CI, section 7.4: @CI_CPU@ CPU minutes.
+   * - S2
+     - The stretch SNDR row stood pending with no attempt recorded.
+     - moderate
+     - The noise work of section 7.1.
+     - sndr_stretch, sign-off: 59.18 dB (fast_hot, sample 7) at worst, met.
+   * - S3, B2
+     - convert took Cs/Cf from the netlist by matching one XCSP and one
+       XCFP line, which a drawn bank or unit capacitors would not match.
+     - serious
+     - convert takes the stage gain and its settling fraction from the
+       stage_gain run at the same corner and sample, as the model bench
+       does.  The pattern is gone.
+     - model_agreement, sign-off: 1 LSB (typ, 0.2817383 V) at worst.
+   * - S4, B4
+     - The model's residue transfer was one linear gain, blind to the
+       amplifier's compression at full-scale residues.
+     - moderate
+     - The residue_curve bench reads the residue at eleven levels from
+       -0.5 to +0.5 V for d = -1, 0 and +1, once a corner without mismatch
+       (``make residue-curve``, committed with the sha256 of its sources,
+       which a test checks).  The model interpolates the curve's departure
+       from its own two-point line and scales it by each run's own gain
+       from stage_gain, so the model's runs do not grow.  The departure is
+       at most 35 uV at the input (fast_hot), so the compression does not
+       set the SNDR.  The 1.10 mV of residue error that raised the
+       question was not compression, and is now 0.81 mV at worst.
+     - Tests: a planted cubic gives its third harmonic within 0.005 dB
+       of the level derived by hand, a straight curve gives the linear
+       model's SNDR within 0.1 dB, and a curve that is not monotonic or
+       lacks a level stops the model.  sndr and noise, sign-off.
+   * - S5
+     - The error budget still carried the plan's 130 uV for the
+       amplifier's share.
+     - moderate
+     - ``make budget`` now reads this release's measured inputs, the
+       sampled noise and the first residue's noise at each corner from
+       the model's runs.  Its shares add up as the model's do.
+     - A test holds the budget's total to the model's at each corner.
+       The budget gives 192.8 uV at fast_hot, as the model does.
+   * - S6
+     - ``make records`` drew with matplotlib, which nothing installed.
+     - minor
+     - ``make records`` and ``make ron`` install matplotlib 3.11.2 first.
+     - ``make records``, section 7.3.
+   * - B5
+     - 59 dB at -1 dBFS needs 213 uV of noise, 205 uV with the model's
+       other error, and speed could fall by only 1.29 times.
+     - serious
+     - The first stage's gm and Cc doubled together at constant bandwidth
+       and the bank's capacitors grew to 0.875 pF.  The amplifier's share
+       is 41 % of the first cut's noise power at fast_hot, against 45 %.
+     - noise, sign-off: 192.8 uV (fast_hot) at worst, against 205 uV.
+       residue_settling, sign-off: 0.105 mV (slow_cold, 105 C) at worst, against 0.25 mV.
+
+amp_loop now prints the feedback factor, one over the amplifier's gain at
+the loop's crossover, and the input pair's headroom, its Vds above the
+saturation voltage that a copy of the pair at the same terminal voltages
+reports.  At slow_cold and 1.08 V the feedback factor is 0.446 at
+-20 C and 0.463 at 105 C, and the headroom 34 mV and
+3.3 mV.  The headroom at 105 C is small, and it is the figure to
+watch when the bank is drawn.
+
+7.3 Crossings and records
+-------------------------
+
+``make crossings`` ran amp_loop, settle, startup and convert at the eight
+crossings of ``signoff/crossings.toml`` on the drawn amplifier of this
+release, outside CI.  The table below gives the worst figure of each bench
+at each crossing.  The run ended ``SIGNOFF OPEN`` on the start-up row: 11.01
+mV at slow_bcs_hot against 10 mV (10.25 mV before this release), and no
+figure at slow_cold_high, where the supply ramp stopped on a time step of
+6e-21 s at 0.39 us.  The same run with a 2.5 ns step ceiling in place of
+5 ns gives 0.57 mV there in 318 CPU seconds, against 236 s for a run at
+5 ns at the lock's slow_cold, so the bench keeps 5 ns within the CI
+budget and the crossing stays pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11
+
+   * - Crossing
+     - Gain, dB
+     - DM margin, deg
+     - CM margin, deg
+     - Settling, mV
+     - Start-up, mV
+     - Codes, LSB
+   * - slow_cold_high
+     - 83.4
+     - 68.9
+     - 81.1
+     - 0.005
+     - no figure
+     - 1
+   * - fast_hot_low
+     - 70.5
+     - 62.5
+     - 87.9
+     - 0.021
+     - 5.4
+     - 0
+   * - slow_hot_low
+     - 73.1
+     - 67.9
+     - 78.0
+     - 0.105
+     - 8.9
+     - 1
+   * - fast_cold_high
+     - 82.8
+     - 62.8
+     - 85.7
+     - 0.001
+     - 2.9
+     - 1
+   * - slow_bcs_cold
+     - 79.2
+     - 63.4
+     - 50.6
+     - 0.019
+     - 4.8
+     - 0
+   * - slow_bcs_hot
+     - 71.6
+     - 65.7
+     - 75.8
+     - 0.048
+     - 11.0
+     - 1
+   * - fast_wcs_cold
+     - 82.7
+     - 65.4
+     - 88.2
+     - 0.001
+     - 1.2
+     - 1
+   * - fast_wcs_hot
+     - 73.1
+     - 64.2
+     - 93.2
+     - 0.004
+     - 0.5
+     - 1
+
+The common-mode margin at slow_bcs_cold, 50.6 degrees, is the thinnest
+figure of the crossings.  ``make records`` ran the model bench at every
+corner, nominal and with ten mismatch samples, on this release's stage
+before the step ceilings of S1: SNDR from 59.18 dB (fast_hot, sample 7)
+to 59.92 dB, DNL at most 0.154 LSB and INL at most 0.164 LSB, offset from
+-3.96 to +4.57 LSB and gain error at most 0.094 %, and no step down in
+any ramp.  The spectrum, residue and linearity plots of the datasheet come
+from that run.
+
+7.4 CI
+------
+
+``/usr/bin/time -v env HOME= bash .ci/run`` ran on a clean clone of this
+release with ../shared beside it, on eight cores.  The table below gives
+the measurement, against the first cut's 199 CPU minutes and the 185 that
+this release was to reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - User, s
+     - System, s
+     - CPU minutes
+   * - First cut, as measured in its review
+     - 11858
+     - 64
+     - 199
+   * - This release
+     - @CI_USER@
+     - @CI_SYS@
+     - @CI_CPU@
+
+The run took @CI_WALL@ of wall time and ended with ``SIGNOFF PASS`` for the
+drawn amplifier, @CI_VERDICT@ for the converter, @CI_TESTS@ Python tests
+passed, and ``signoff/pending`` printed.  The sixteen convert runs of each
+corner read one shared stage_gain and one shared amp_offset run, so the
+48 convert runs made three of each.  A run before the last fix of
+amp_loop (pole_ratio for a loop without margin) took 10144 s user and
+54 s system, 170.0 CPU minutes, and ended ``SIGNOFF FAIL`` on the planted
+compensation fault alone, which read as an error at slow_cold and -20 C
+in place of a missed margin.  In both runs one stage_gain sample (typ,
+sample 7) reached its operating point only by ngspice's transient
+fallback, which the sign-off notes.  Its ratio error, -0.063 %, lies among
+the other samples'.

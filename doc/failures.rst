@@ -553,7 +553,7 @@ were), the held residue's noise fell to 278 uV on the schematic, but
 settle missed by 17 mV at slow_cold and -20 C.  At three times, with the
 bank's capacitors at 0.75 pF, settle printed no figure at slow_cold and
 -20 C, since the held residue was 0.03 V in place of 0.47 V, and
-stage_gain's transient failed at fast_hot.  Twice the first stage is the
+stage_gain's ngspice run exited with an error at fast_hot.  Twice the first stage is the
 largest that every corner settles with.
 
 4.2 Output common mode lost in the reset tie
@@ -565,8 +565,9 @@ printed no figure at slow_cold and -20 C.  During the reset tie, which the
 bench stretches by 400 ns, the output common mode fell from 0.68 to 0.12 V
 and took the amplifier's inputs and the tail with it, and the residue that
 followed was lost.  The hold switches back at full size did not help.  The
-wider sinks load the output CMFB's sense node, and with the CMFB
-capacitors scaled too the common-mode margin fell to 47.4 degrees there.
+wider sinks hang more gate capacitance on the output CMFB's sense node,
+and with the CMFB capacitors scaled by 1.5 as well the common-mode margin
+on the schematic fell to 47.4 degrees there.
 The second stage is now 1.2 times with its CMFB capacitors 1.2 times.
 The reset tie and the equalizer take the quarter-size gate, the hold
 switches stay full size.
@@ -611,3 +612,26 @@ back to 62.1 degrees with the common-mode margin at 53.9 degrees.
 On the new stage, startup stopped at 0.466 us at slow_cold and -20 C with a
 time step of 6e-21 s at vrefp.  The 1 Tohm shunt that convert and settle
 already carry lets it run, and the error there is 4.8 mV.
+
+4.7 The planted compensation fault read as an error
+---------------------------------------------------
+
+In the first CI run of the new stage, the planted fault that crosses the
+compensation capacitors gave a differential margin of -3.0 degrees at
+slow_cold and -20 C, so the loop had no -180 degree crossing above its
+crossover.  The measure of the pole pair failed, the ratio that uses it
+could not be formed, and the run gave no figure, so the sign-off took the
+fault for an error rather than a caught miss.  The pair's frequency now
+starts at 0, its measure may fail, and pole_ratio prints 0 for such a
+loop.
+
+4.8 startup at the slow, high-supply crossing
+---------------------------------------------
+
+``make crossings`` on the new stage stopped startup at ss, 1.32 V and -20 C
+at 0.39 us of the supply ramp, with a time step of 6e-21 s at vrefp, even
+with the 1 Tohm shunt.  A gmin of 1e-11, a shunt of 10 Gohm, itl4 of 50 or
+the default sparse solver stopped at the same point.  trtol=5 or a 2.5 ns
+step ceiling run through, at 0.58 and 0.57 mV, in 353 and 318 CPU seconds
+against 236 s for a 5 ns run at the lock's slow_cold.  The bench keeps
+5 ns for CI's sake, and the crossing stays on the pending list.
