@@ -455,7 +455,7 @@ junction areas and estimated wire loads.
      - Command
      - What it gives
    * - Sign-off
-     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of this release, which ended ``SIGNOFF OPEN``
+     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of this release, which ended ``SIGNOFF PASS``
      - every row of section 5, the controller and flow rows included
    * - Drawn amplifier
      - ``signoff run signoff/ota.toml`` within the same CI run

@@ -655,7 +655,8 @@ Runs named "sign-off" are the CI run of section 7.4.
        the noise analysis.  stage_gain takes a 5 ns ceiling and starts its
        operating point with gmin stepping.  No row, corner, temperature or
        sample was dropped.
-     - CI, section 7.4: @CI_CPU@ CPU minutes.
+     - CI, section 7.4: 184.7 CPU minutes in the final run, and 170.0
+       and 217.3 in two earlier runs of nearly the same code.
    * - S2
      - The stretch SNDR row stood pending with no attempt recorded.
      - moderate
@@ -812,37 +813,57 @@ from that run.
 7.4 CI
 ------
 
-``/usr/bin/time -v env HOME= bash .ci/run`` ran on a clean clone of this
-release with ../shared beside it, on eight cores.  The table below gives
-the measurement, against the first cut's 199 CPU minutes and the 185 that
-this release was to reach.
+``/usr/bin/time -v env HOME= bash .ci/run`` ran three times on clean
+clones of this release's work with ../shared beside them, on eight cores.
+The table below gives each run against the first cut's 199 CPU minutes and
+the 185 that this release was to reach.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 13 13 13 13 14
 
    * - Run
      - User, s
      - System, s
      - CPU minutes
+     - Wall time
+     - Verdict
    * - First cut, as measured in its review
      - 11858
      - 64
      - 199
-   * - This release
-     - @CI_USER@
-     - @CI_SYS@
-     - @CI_CPU@
+     - 27 min
+     - ``SIGNOFF OPEN``
+   * - Run 1, before the last fix of amp_loop
+     - 10144
+     - 54
+     - 170.0
+     - 23 min 57 s
+     - ``SIGNOFF FAIL``
+   * - Run 2, commit af36d60
+     - 12971
+     - 65
+     - 217.3
+     - 31 min 1 s
+     - ``SIGNOFF PASS``
+   * - Run 3, commit fc24a03
+     - 11028
+     - 56
+     - 184.7
+     - 26 min 5 s
+     - ``SIGNOFF PASS``
 
-The run took @CI_WALL@ of wall time and ended with ``SIGNOFF PASS`` for the
-drawn amplifier, @CI_VERDICT@ for the converter, @CI_TESTS@ Python tests
+Runs 2 and 3 simulate the same code, since fc24a03 changes only
+documents, and every figure of the two is the same.  They differ by 18 %
+in CPU time, so the host's speed moves the measurement by more than the
+margin to 185 CPU minutes: the last run meets it by 0.3 minutes, and the
+one before missed it.  Run 1 failed only on the planted compensation
+fault, which read as an error at slow_cold and -20 C in place of a missed
+margin (design failures, section 4.7).  Runs 2 and 3 ended with
+``SIGNOFF PASS`` for the converter and the drawn amplifier, 92 Python tests
 passed, and ``signoff/pending`` printed.  The sixteen convert runs of each
-corner read one shared stage_gain and one shared amp_offset run, so the
-48 convert runs made three of each.  A run before the last fix of
-amp_loop (pole_ratio for a loop without margin) took 10144 s user and
-54 s system, 170.0 CPU minutes, and ended ``SIGNOFF FAIL`` on the planted
-compensation fault alone, which read as an error at slow_cold and -20 C
-in place of a missed margin.  In both runs one stage_gain sample (typ,
+corner read one shared stage_gain and one shared amp_offset run, so the 48
+convert runs made three of each.  In every run one stage_gain sample (typ,
 sample 7) reached its operating point only by ngspice's transient
 fallback, which the sign-off notes.  Its ratio error, -0.063 %, lies among
 the other samples'.

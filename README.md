@@ -57,7 +57,7 @@ inputs.
 The table below gives each row of the specification with the figure of
 the sign-off of this release (`signoff run signoff/chordcycle.toml`, run by
 `.ci/run` and recorded in the design review, section 7.4), which ended
-@VERDICT@. The amplifier in every converter bench is Magic's
+`SIGNOFF PASS`. The amplifier in every converter bench is Magic's
 extraction of `layout/ota.py`, and the other blocks are schematics with
 junction areas and estimated wire loads. The command labels such rows "on
 the schematic", since not every block is drawn. The model's rows come from
