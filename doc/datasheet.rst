@@ -342,7 +342,7 @@ hold other instances than the whole converter.
      - +0.102 %
      - transistors, ``make mismatch``
    * - Three seeds, typ
-     - +11.65 LSB
+     - +6.32 LSB
      - +0.106 %
      - transistors, ``make mismatch``
    * - Without mismatch, every corner

@@ -808,7 +808,10 @@ before the step ceilings of S1: SNDR from 59.18 dB (fast_hot, sample 7)
 to 59.92 dB, DNL at most 0.154 LSB and INL at most 0.164 LSB, offset from
 -3.96 to +4.57 LSB and gain error at most 0.094 %, and no step down in
 any ramp.  The spectrum, residue and linearity plots of the datasheet come
-from that run.
+from that run.  ``make mismatch`` on the final code, three inputs at three
+seeds at typ on transistors with the controller, gave an untrimmed offset
+of +0.32 LSB and a gain error of +0.102 % without mismatch, and at worst
++6.32 LSB (seed 3) and +0.106 % (seed 1) with it.
 
 7.4 CI
 ------
