@@ -122,7 +122,9 @@ XPAIR  pair_d pair_g pair_s 0 sg13_lv_nmos w=40u l=0.5u ng=8
 * The same vcm-centred fixture in place of the inductors left the operating
 * point for AC unsolved at slow_cold and -20 C.  With the first stage
 * doubled, the extracted amplifier's operating point at slow_cold and -20 C
-* fell into the grounded state as well, so the inputs start at vcm too.
+* fell into a state with the first-stage outputs near ground under KLU,
+* with these nodesets or more.  The sparse solver above reaches the stage's
+* own point, and the inputs' nodesets at vcm were kept beside it.
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xs.xota.x1p)={vdd-0.45} v(xs.xota.x1n)={vdd-0.45} v(amp_inp)=0.6 v(amp_inn)=0.6
 Bfo    fix_out    0 v = min(max((v(outp) + v(outn))/2 + v(vbn_sink) - v(vcm), 0), v(vdd))
 Bff    fix_first  0 v = min(max((v(xs.xota.x1p) + v(xs.xota.x1n))/2 + v(vbp_load) - v(vw_ref), 0), v(vdd))

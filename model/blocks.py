@@ -56,14 +56,19 @@ def simulate(bench, work, deck_name="deck.sp", log_name="ngspice.log", edits=())
     return result.stdout
 
 
+def figures(bench, output, names, work):
+    """Figures named by `names` from a run's output, or a BlockError that
+    points at the run's log in `work`."""
+    try:
+        return read_figures(output, names)
+    except RawError as error:
+        raise BlockError(f"{bench}: {error}, see {work / 'ngspice.log'}") from error
+
+
 def run(bench, names):
     """Figures named by `names` from one run of a bench, in its own folder."""
     work = environment()[2] / bench
-    output = simulate(bench, work)
-    try:
-        return read_figures(output, names), work
-    except RawError as error:
-        raise BlockError(f"{bench}: {error}, see {work / 'ngspice.log'}") from error
+    return figures(bench, simulate(bench, work), names, work), work
 
 
 # ------------------------------------------------------------------------------
@@ -107,7 +112,4 @@ def shared(bench, names, edits=()):
             finished.write_text(output)
     with open(work / "shared_runs.txt", "a") as note:
         note.write(f"{bench} {store}\n")
-    try:
-        return read_figures(output, names)
-    except RawError as error:
-        raise BlockError(f"{bench}: {error}, see {store / 'ngspice.log'}") from error
+    return figures(bench, output, names, store)

@@ -94,7 +94,7 @@ def silence(text, cell, instances):
         if not any(name == item or (item.startswith("*") and name.startswith(item[1:])) for item in instances):
             continue
         new = re.sub(r" (sg13_lv_[np]mos) ", r" \1_quiet ", line)
-        new = re.sub(r" (tgate|tgate_small)$", r" \1_quiet", new.rstrip())
+        new = re.sub(r" (tgate\w*)$", r" \1_quiet", new.rstrip())
         new = re.sub(r" (sg13g2_\w+)$", r" \1_quiet", new)
         if new != line:
             lines[i] = new

@@ -9,12 +9,13 @@ from pathlib import Path
 import pytest
 
 from budget import budget
-from model.converter import Parameters, input_noise
+from budget.__main__ import MEASURED
 from budget.error_budget import (capacitor_mismatch, comparator_allowance, comparator_redundancy,
                                  finite_gain_error, input_referred_residue_error, kelvin,
                                  kt_over_c_noise, later_residue_noise, lsb_size, noise_allowance,
                                  quantization_noise, ratio_mismatch, residue_error_allowance, sine_rms,
                                  sndr_db)
+from model.converter import Parameters, input_noise
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = CASES / "budget_nominal.toml"
@@ -148,7 +149,6 @@ def test_corner_missing_from_a_pair(nominal):
 # This release's measured budget against the model
 # ------------------------------------------------------------------------------
 
-MEASURED = Path(__file__).parent.parent / "budget" / "measured.toml"
 BY_CORNER = ("temperature_celsius", "sample_capacitance", "amplifier_noise", "settling_error")
 
 
