@@ -412,8 +412,9 @@ depends on its level. The stage's residue follows its measured curve
 
 The amplifier's first stage and its Cc are twice the first cut's, at the
 same bandwidth, and the bank's capacitors are 0.875 pF each, which took the
-noise at fast_hot from 268 to 193 uV. The design review, section 7.1,
-ranks the contributors.
+model's noise at fast_hot from 268 to 193 uV between the first cut's
+sign-off and this one, both with the extracted amplifier. The design
+review, section 7.1, ranks the contributors on the schematic.
 
 .. figure:: plots/spectrum.png
 

@@ -549,19 +549,20 @@ the schematic or the extracted amplifier, and its corner.
 ----------------------------------------
 
 With every first-stage width and Cc scaled by four (bias voltages as they
-were), the held residue's noise fell to 278 uV on the schematic, but
-settle missed by 17 mV at slow_cold and -20 C.  At three times, with the
-bank's capacitors at 0.75 pF, settle printed no figure at slow_cold and
--20 C, since the held residue was 0.03 V in place of 0.47 V, and
-stage_gain's ngspice run exited with an error at fast_hot.  Twice the first stage is the
-largest that every corner settles with.
+were), the held residue's noise fell to 278 uV, but settle missed by
+17 mV at slow_cold and -20 C, both on the schematic.  At three times, with
+the bank's capacitors at 0.75 pF, settle on the schematic printed no
+figure at slow_cold and -20 C, since the held residue was 0.03 V in place
+of 0.47 V, and the model's stage_gain run on the schematic
+exited with an error at fast_hot.  Twice the first stage is the largest
+that every corner settles with.
 
 4.2 Output common mode lost in the reset tie
 --------------------------------------------
 
 With the first stage doubled, the second stage and its sinks at 1.5 times,
-and all five switches on the summing nodes at a quarter size, settle
-printed no figure at slow_cold and -20 C.  During the reset tie, which the
+and all five switches on the summing nodes at a quarter size, settle on
+the schematic printed no figure at slow_cold and -20 C.  During the reset tie, which the
 bench stretches by 400 ns, the output common mode fell from 0.68 to 0.12 V
 and took the amplifier's inputs and the tail with it, and the residue that
 followed was lost.  The hold switches back at full size did not help.  The
@@ -575,8 +576,8 @@ switches stay full size.
 4.3 Differential margin with 1 pF capacitors
 --------------------------------------------
 
-Cs and Cf of 1 pF each brought the noise to 188.9 uV at fast_hot, but the
-extracted amplifier's differential margin fell to 60.3 degrees at fast_hot
+Cs and Cf of 1 pF each brought the model's noise to 188.9 uV at fast_hot,
+with the extracted amplifier, but its differential margin fell to 60.3 degrees at fast_hot
 and 105 C, and the pole pair to 2.9 times the crossover.  The bank B load
 of Cs + Cf on each output sets the second-stage pole.  The capacitors are
 0.875 pF each.

@@ -16,8 +16,9 @@ so no nulling resistor is needed.
 This release meets every row of the specification with margin for the
 drawn stage to come: the amplifier's first stage and its Cc are doubled at
 the same bandwidth and the bank's capacitors are 0.875 pF, which brings the
-noise to 193 uV and the SNDR with mismatch to 59.18 dB at worst, and the
-model follows the stage's measured residue curve. Every analog block is
+model's noise to 193 uV and its SNDR with mismatch to 59.18 dB at worst in
+the sign-off of section 2, with the extracted amplifier, and the model
+follows the stage's measured residue curve. Every analog block is
 hand-written SPICE on the kit's devices, the clock phases are made by kit
 standard cells, and the amplifier with its CMFB is drawn by one KLayout
 script from the kit's PCells. Every converter bench simulates Magic's
