@@ -655,8 +655,8 @@ Runs named "sign-off" are the CI run of section 7.4.
        the noise analysis.  stage_gain takes a 5 ns ceiling and starts its
        operating point with gmin stepping.  No row, corner, temperature or
        sample was dropped.
-     - CI, section 7.4: 184.7 CPU minutes in the final run, and 170.0
-       and 217.3 in two earlier runs of nearly the same code.
+     - CI, section 7.4: 198.9 CPU minutes in the final run, and 170.0,
+       217.3 and 184.7 in three earlier runs of nearly the same code.
    * - S2
      - The stretch SNDR row stood pending with no attempt recorded.
      - moderate
@@ -816,7 +816,7 @@ of +0.32 LSB and a gain error of +0.102 % without mismatch, and at worst
 7.4 CI
 ------
 
-``/usr/bin/time -v env HOME= bash .ci/run`` ran three times on clean
+``/usr/bin/time -v env HOME= bash .ci/run`` ran four times on clean
 clones of this release's work with ../shared beside them, on eight cores.
 The table below gives each run against the first cut's 199 CPU minutes and
 the 185 that this release was to reach.
@@ -855,14 +855,22 @@ the 185 that this release was to reach.
      - 184.7
      - 26 min 5 s
      - ``SIGNOFF PASS``
+   * - Run 4, commit 0a208c1
+     - 11869
+     - 66
+     - 198.9
+     - 28 min 18 s
+     - ``SIGNOFF PASS``
 
-Runs 2 and 3 simulate the same code, since fc24a03 changes only
-documents, and every figure of the two is the same.  They differ by 18 %
-in CPU time, so the host's speed moves the measurement by more than the
-margin to 185 CPU minutes: the last run meets it by 0.3 minutes, and the
-one before missed it.  Run 1 failed only on the planted compensation
+Runs 2 to 4 simulate the same circuits and benches: fc24a03 changes
+only documents, and 0a208c1 a helper of the convert command, the noise
+ranking script, a comment of amp_loop and a test.  Every figure of runs 3
+and 4 is the same.  Their CPU times differ by up to 18 %, so the host's
+speed moves the measurement by more than the margin to 185 CPU minutes:
+run 3 met it by 0.3 minutes, and runs 2 and 4 missed it, run 4 at 198.9
+within the budget of 200.  Run 1 failed only on the planted compensation
 fault, which read as an error at slow_cold and -20 C in place of a missed
-margin (design failures, section 4.7).  Runs 2 and 3 ended with
+margin (design failures, section 4.7).  Runs 2 to 4 ended with
 ``SIGNOFF PASS`` for the converter and the drawn amplifier, 92 Python tests
 passed, and ``signoff/pending`` printed.  The sixteen convert runs of each
 corner read one shared stage_gain and one shared amp_offset run, so the 48
