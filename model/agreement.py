@@ -35,10 +35,9 @@ def retry(folder):
 
 
 def convert_parameters(figures):
-    """Parameters from the convert run and the block runs, which the
-    inputs of one corner and sample share."""
-    stage = blocks.shared("stage_gain", ["gain", "settling_fraction"])
-    amplifier = blocks.shared("amp_offset", ["amp_offset_mv"], edits=[NOISE])
+    """Parameters from the convert run and the block runs made inside it."""
+    stage, _ = blocks.run("stage_gain", ["gain", "settling_fraction"])
+    amplifier, _ = blocks.run("amp_offset", ["amp_offset_mv"], edits=[NOISE])
     gain = stage["gain"]
     return Parameters(
         reference    = figures["reference_v"],

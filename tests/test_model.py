@@ -5,7 +5,6 @@
 import numpy as np
 import pytest
 
-from model import blocks
 from model.converter import Parameters, convert, ideal_code, input_noise
 from model.curve import CURVE_FILE, ROOT, SOURCES, CurveError, corner_rows, stale_sources
 from model.raw import RawError, read_figures, read_raw
@@ -222,26 +221,3 @@ def test_changed_source_makes_the_curve_stale(tmp_path):
     copy.write_bytes(CURVE_FILE.read_bytes())
     (tmp_path / "cells/bank.spice").write_text("* a changed bank\n")
     assert "cells/bank.spice" in stale_sources(copy, tmp_path)
-
-
-# ------------------------------------------------------------------------------
-# Block runs shared between inputs
-# ------------------------------------------------------------------------------
-
-def signoff_run(monkeypatch, folder, vin, netlist_text):
-    """The environment that signoff gives one convert run."""
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(f"* typ vin_diff={vin}\n.lib models tt\n.param vin_diff={vin}\n")
-    (folder / "cells.spice").write_text(netlist_text)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-
-
-def test_inputs_of_one_corner_share_a_block_run(monkeypatch, tmp_path):
-    signoff_run(monkeypatch, tmp_path / "a", -0.4682617, "* cells\n")
-    first = blocks.content_key("stage_gain")
-    signoff_run(monkeypatch, tmp_path / "b", 0.4692383, "* cells\n")
-    assert blocks.content_key("stage_gain") == first
-    signoff_run(monkeypatch, tmp_path / "c", 0.4692383, "* other cells\n")
-    assert blocks.content_key("stage_gain") != first
