@@ -65,14 +65,22 @@ XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 set num_threads=1
 save v(xdut.outp) v(xdut.outn) v(xdut.vcm) v(refp_src) v(refn_src)
 
-* A 5 ns step ceiling in place of 0.5 ns cut the run by about a fifth
-* and moved the error by under 0.01 mV at the two worst corners.
 tran 5n 6u uic
 let cm_error = (v(xdut.outp) + v(xdut.outn))/2 - (v(refp_src) + v(refn_src))/2
-meas tran cm_error_rst find cm_error at=1.99u
-meas tran cm_error_end find cm_error at=6u
-let cm_error_mv     = 1000*abs(cm_error_end)
-let cm_error_rst_mv = 1000*abs(cm_error_rst)
-print cm_error_rst_mv cm_error_mv
+
+* The figure is read 0.5 ns before clk2 falls, at the end of the half
+* period where the outputs have settled and the converter samples.  Read
+* 2 ns after that edge, it moved 0.1 to 0.5 mV with solver settings, so
+* that reading is printed beside it only.
+meas tran cm_error_rst  find cm_error at=1.99u
+meas tran cm_error_end  find cm_error at=5.9975u
+meas tran cm_error_edge find cm_error at=6u
+let cm_error_mv      = 1000*abs(cm_error_end)
+let cm_error_rst_mv  = 1000*abs(cm_error_rst)
+let cm_error_edge_mv = 1000*abs(cm_error_edge)
+print cm_error_rst_mv cm_error_edge_mv cm_error_mv
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end
