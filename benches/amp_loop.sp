@@ -346,5 +346,8 @@ echo "cm_out_v = $cm_out_v"
 echo "cm_first_v = $cm_first_v"
 echo "cm_out_error_mv = $cm_out_error_mv"
 echo "cm_first_error_mv = $cm_first_error_mv"
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

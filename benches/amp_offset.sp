@@ -126,5 +126,8 @@ noise v(held) vinp dec 20 500k 100g
 setplot noise2
 let amp_noise_uv = 1e6*onoise_total
 print amp_noise_uv
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

@@ -143,5 +143,8 @@ echo "trip_hi_mv = $trip_hi_mv"
 echo "trip_lo_mv = $trip_lo_mv"
 echo "trip_hi_error_mv = $trip_hi_error_mv"
 echo "trip_lo_error_mv = $trip_lo_error_mv"
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

@@ -259,5 +259,8 @@ meas tran reference_v avg reference from=$&from_time to=$&to_time
 meas tran threshold_v avg threshold from=$&from_time to=$&to_time
 
 print code ideal_code code_error_lsb power_mw summing_step_mv residue_error_mv reference_v threshold_v
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

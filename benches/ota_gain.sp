@@ -105,5 +105,8 @@ set dm_gain_db = $&dm_gain_db
 echo "dm_gain_db = $dm_gain_db"
 echo "cm_out_v = $cm_out_v"
 echo "cm_first_v = $cm_first_v"
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

@@ -193,5 +193,8 @@ set width=200
 set height=1000
 echo curve_table
 print curve_decision curve_level curve_input curve_residue
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

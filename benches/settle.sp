@@ -138,5 +138,8 @@ if sample_error_mv gt error_mv
 end
 let sample_delay_ns = 1e9*(at_sample - loop_h11)
 print residue_reset residue_final sample_delay_ns error_60ns_mv sample_error_mv error_mv
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

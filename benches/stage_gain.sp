@@ -173,5 +173,8 @@ meas tran start_residue    find residue at=$&start_at
 meas tran sampled_residue  find residue at=$&sampling_at
 let settling_fraction = (first_residue - sampled_residue)/(first_residue - start_residue)
 print settling_fraction
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end

@@ -88,5 +88,8 @@ meas dc ron_min min resistance from=0.35 to=0.85
 print ron_max ron_min
 set filetype=ascii
 write tracking.raw v(level) resistance
+
+* run counts for the CI table
+rusage time totiter
 .endc
 .end
