@@ -19,7 +19,7 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test layout layout-plot controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records residue-curve noise-contributors plot-packages budget clean
+.PHONY: all test layout drawing layout-plot controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records residue-curve noise-contributors plot-packages budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -49,8 +49,18 @@ controller-bench:
 # ------------------------------------------------------------------------------
 
 # The amplifier is drawn afresh each time, then the latch-up and wide-metal
-# rules are measured on it.
-layout:
+# rules are measured on it.  Magic's extraction is merged finger by finger
+# into the netlist that the benches simulate.  With its extracted key set,
+# signoff extract writes that merged netlist in place of Magic's, so Magic's
+# comes through a copy of the configuration without the key.  The planted
+# LVS fault builds the drawing alone, since the extraction's own match
+# refuses its layout.
+layout: drawing
+	sed '/^extracted *=/d' signoff/ota.toml > build/ota_magic.toml
+	$(SIGNOFF) extract build/ota_magic.toml ota
+	$(PYTHON) scripts/merge_extracted.py build/extracted/ota.spice build/extracted/ota_merged.spice
+
+drawing:
 	$(KLAYOUT) -zz -r layout/ota.py
 	$(PYTHON) layout/rules.py build/gds/ota.gds ota
 
