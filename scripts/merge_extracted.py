@@ -17,11 +17,15 @@
 #
 # Hazard: the kit's LV cards set the outer fringe cfrw to 2e-16/ng (NMOS)
 # and 1e-16/ng (PMOS) F per um of finger width, so a device of ng fingers
-# carries one finger's fringe, not ng fingers'.  A merged device of n
-# fingers has (n - 1) * w/n * 2e-16 (NMOS) or 1e-16 (PMOS) less gate-drain
-# and as much less gate-source capacitance than Magic's separate fingers,
-# about 226 fF over the ota, as the schematic's ng devices have.
-#
+# carries one finger's fringe, not ng fingers'.  Merged alone, a device of n
+# fingers would have (n - 1) fingers' fringe less gate-drain and as much
+# less gate-source capacitance than Magic's separate fingers, about 226 fF
+# over the ota, which moved amp_loop's differential margin by 0.8 degrees.
+# So each merged LV device gets that difference back as one fixed
+# capacitor from gate to drain and one from gate to source, named
+# Cfringe_*.  The fringe is bias-free in PSP, so the capacitors are exact.
+# The HV cards scale cfrw by pre_layout, which Magic writes as 0.
+
 # Usage: merge_extracted.py MAGIC_NETLIST MERGED_NETLIST
 
 import re
@@ -35,6 +39,7 @@ from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SIZE_KEYS  = ("w", "l", "ad", "as", "pd", "ps")
+FRINGE     = {"sg13_lv_nmos": Decimal("2e-16"), "sg13_lv_pmos": Decimal("1e-16")}   # F per um, cfrw * ng
 
 SCALE = {"t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3",
          "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15", "a": "1e-18"}
@@ -182,7 +187,13 @@ def merged_line(group):
               f"as={spelled(area['s'], 'p')}", f"ps={spelled(perimeter['s'], 'u')}",
               f"w={spelled(width, 'u')}", f"l={first.l_raw}", f"ng={int(fingers)}"]
     fields += [f"{key}={raw}" for key, raw in first.extras]
-    return " ".join(fields)
+    lines = [" ".join(fields)]
+
+    fringe = FRINGE.get(first.model, Decimal(0)) * (len(group) - 1) * first.finger_width / Decimal("1e-6")
+    if fringe:
+        lines += [f"Cfringe_d_{first.name} {first.gate} {drain} {spelled(fringe, 'f')}",
+                  f"Cfringe_s_{first.name} {first.gate} {source} {spelled(fringe, 'f')}"]
+    return lines
 
 
 def merge(text, source_name="Magic's netlist"):
@@ -247,7 +258,7 @@ def merge(text, source_name="Magic's netlist"):
              f"* {fingers} MOSFET fingers merged into {len(groups)} instances"]
     for item in out:
         if isinstance(item, list) and item and isinstance(item[0], Finger):
-            lines.append(merged_line(item))
+            lines.extend(merged_line(item))
         else:
             lines.extend(item)
     return "\n".join(lines) + "\n", (fingers, len(groups))
