@@ -95,15 +95,29 @@ Vtf    gate_first sense_first dc 0 ac 0
 Itf    0          gate_first dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Input pair replica
+* Stack replicas
 * ------------------------------------------------------------------------------
-* The extracted amplifier's devices are renumbered, so the pair's saturation
-* voltage is read from one copy of XM1P held at its terminal voltages by
-* ideal followers.  The copy loads no node of the stage.
+* The extracted amplifier's devices are renumbered, so the saturation voltage
+* of each device in the first-stage stack is read from one copy of XM1P, XM3P,
+* XM5P or XM7P held at its terminal voltages by ideal followers.  The copies
+* load no node of the stage.
 Erd    pair_d     0 xs.xota.s1p  0 1
 Erg    pair_g     0 amp_inp      0 1
 Ers    pair_s     0 xs.xota.tail 0 1
-XPAIR  pair_d pair_g pair_s 0 sg13_lv_nmos w=40u l=0.5u ng=8
+XPAIR  pair_d pair_g pair_s 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+Ecd    ncasc_d    0 xs.xota.x1p  0 1
+Ecg    ncasc_g    0 vbn_casc     0 1
+Ecs    ncasc_s    0 xs.xota.s1p  0 1
+XNCASC ncasc_d ncasc_g ncasc_s 0 sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+Epd    pcasc_d    0 xs.xota.x1p  0 1
+Epg    pcasc_g    0 vbp_casc     0 1
+Eps    pcasc_s    0 xs.xota.d5p  0 1
+Epb    pcasc_b    0 vdd          0 1
+XPCASC pcasc_d pcasc_g pcasc_s pcasc_b sg13_lv_pmos w=36u l=0.3u ng=12 as=7.74p ad=6.84p ps=47.2u pd=40.6u
+Eld    load_d     0 xs.xota.d5p  0 1
+Elg    load_g     0 gate_first   0 1
+Els    load_s     0 vdd          0 1
+XLOAD  load_d load_g load_s load_s sg13_lv_pmos w=60u l=1u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
 
 * ------------------------------------------------------------------------------
 * DC fixtures
@@ -148,10 +162,19 @@ set num_threads=1
 * 0.23 dB and the differential margin by at most 1.4 degrees.
 op
 
-* input pair headroom, Vds above saturation
-let pair_vds = v(xs.xota.s1p) - v(xs.xota.tail)
-let pair_headroom_mv = 1000*(pair_vds - @n.xpair.nsg13_lv_nmos[vdss])
+* stack headroom, Vds above saturation
+let pair_vds    = v(xs.xota.s1p) - v(xs.xota.tail)
+let ncasc_vds   = v(xs.xota.x1p) - v(xs.xota.s1p)
+let pcasc_vds   = v(xs.xota.d5p) - v(xs.xota.x1p)
+let load_vds    = v(vdd) - v(xs.xota.d5p)
+let pair_headroom_mv         = 1000*(pair_vds  - @n.xpair.nsg13_lv_nmos[vdss])
+let cascode_headroom_mv      = 1000*(ncasc_vds - @n.xncasc.nsg13_lv_nmos[vdss])
+let pmos_cascode_headroom_mv = 1000*(pcasc_vds - @n.xpcasc.nsg13_lv_pmos[vdss])
+let load_headroom_mv         = 1000*(load_vds  - @n.xload.nsg13_lv_pmos[vdss])
 set pair_headroom_mv = $&pair_headroom_mv
+set cascode_headroom_mv = $&cascode_headroom_mv
+set pmos_cascode_headroom_mv = $&pmos_cascode_headroom_mv
+set load_headroom_mv = $&load_headroom_mv
 
 * ------------------------------------------------------------------------------
 * DM loop
@@ -335,6 +358,9 @@ echo "dm_crossover_hz = $dm_crossover_hz"
 echo "pole_ratio = $pole_ratio"
 echo "feedback_factor = $feedback_factor"
 echo "pair_headroom_mv = $pair_headroom_mv"
+echo "cascode_headroom_mv = $cascode_headroom_mv"
+echo "pmos_cascode_headroom_mv = $pmos_cascode_headroom_mv"
+echo "load_headroom_mv = $load_headroom_mv"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_out_pm_deg = $cm_out_pm_deg"
 echo "cm_first_pm_deg = $cm_first_pm_deg"
