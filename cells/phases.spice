@@ -8,176 +8,159 @@
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-Xrst_inverter       rst_n rst vddd vss                                     sg13g2_inv_1          $ nine register pins
-Xtrack_gate         track_next_n track rst vddd vss                        sg13g2_nor2_1         $ two register inputs
-
-* ------------------------------------------------------------------------------
-* Clock delay
-* ------------------------------------------------------------------------------
-* Seven delay cells hold each main phase about 3 ns past its clock, which sets the strobe width.
-Xclk1_delay1        clk1_tap1 clk1 vddd vss                                sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk1_delay2        clk1_tap2 clk1_tap1 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk1_delay3        clk1_tap3 clk1_tap2 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk1_delay4        clk1_tap4 clk1_tap3 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk1_delay5        clk1_tap5 clk1_tap4 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk1_delay6        clk1_tap6 clk1_tap5 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk1_delay7        clk1_late clk1_tap6 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk2_delay1        clk2_tap1 clk2 vddd vss                                sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk2_delay2        clk2_tap2 clk2_tap1 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk2_delay3        clk2_tap3 clk2_tap2 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk2_delay4        clk2_tap4 clk2_tap3 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk2_delay5        clk2_tap5 clk2_tap4 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk2_delay6        clk2_tap6 clk2_tap5 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
-Xclk2_delay7        clk2_late clk2_tap6 vddd vss                           sg13g2_dlygate4sd3_1  $ longest kit delay cell
+Xrst_inverter      rst_n rst vddd vss                                             sg13g2_inv_1          $ flop resets, preset
+Xtrack_inverter    track_n track vddd vss                                         sg13g2_inv_1          $ track latch data
 
 * ------------------------------------------------------------------------------
 * Main and early phases
 * ------------------------------------------------------------------------------
-* Each main phase is gated by the other's buffered net, so the gap holds at every load of main1
-* and main2. A bank closes the loop and drives its DAC only while both its main phase and the
-* delayed copy are high, so the equalizer is open before the loop closes and the decision
-* registers have settled.
-Xclk1_stretch       clk1_wide_n clk1 clk1_late vddd vss                    sg13g2_nor2_1         $ single load
-Xmain1_gate         main1_raw clk1_wide_n main2 vddd vss                   sg13g2_nor2_1         $ cross-coupled pair
-Xmain1_buffer       main1 main1_raw vddd vss                               sg13g2_buf_4          $ seventeen gate inputs
-Xearly1_gate        early1 clk1 main1 vddd vss                             sg13g2_and2_2         $ three gate inputs
-Xearly1_delay       early1_late early1 vddd vss                            sg13g2_dlygate4sd1_1  $ strobe after top-plate inverters
-Xearly1_done        early1_done clk1 early1_late vddd vss                  sg13g2_nor2_1         $ single load
-Xmain1_delay        main1_late main1 vddd vss                              sg13g2_dlygate4sd3_1  $ longer than clock to output
-Xclk2_stretch       clk2_wide_n clk2 clk2_late vddd vss                    sg13g2_nor2_1         $ single load
-Xmain2_gate         main2_raw clk2_wide_n main1 vddd vss                   sg13g2_nor2_1         $ cross-coupled pair
-Xmain2_buffer       main2 main2_raw vddd vss                               sg13g2_buf_4          $ fifteen gate inputs
-Xearly2_gate        early2 clk2 main2 vddd vss                             sg13g2_and2_2         $ three gate inputs
-Xearly2_delay       early2_late early2 vddd vss                            sg13g2_dlygate4sd1_1  $ strobe after top-plate inverters
-Xearly2_done        early2_done clk2 early2_late vddd vss                  sg13g2_nor2_1         $ single load
-Xmain2_delay        main2_late main2 vddd vss                              sg13g2_dlygate4sd3_1  $ longer than clock to output
+* Each main phase follows its clock's drawn delay, is gated by the other phase's net itself and
+* leaves the block as phase1 or phase2, so the gap holds at every load of both. The delay holds
+* each main phase about 3 ns past its clock, which sets the strobe width, and its rising edge
+* starts the phase about 0.5 ns after the clock: the gap is the clocks' 4 ns less the hold plus
+* that rising edge. A bank closes the loop and drives its DAC only while both its main phase and
+* the delayed copy are high, so the equalizer is open before the loop closes.
+Xclk1_delay        clk1_slow clk1 vddd vss                                        delay                 $ drawn, falls about 2.5 ns late
+Xclk1_settle       clk1_late clk1_slow vddd vss                                   sg13g2_buf_2          $ sharp edges ahead of the main gate
+Xmain1_gate        main1 main2 clk1_late vddd vss                                 sg13g2_nor2b_2        $ cross-coupled pair
+Xmain1_delay       main1_late main1 vddd vss                                      delay                 $ rises after the equalizer opens
+Xearly1_gate       early1 clk1 main1 vddd vss                                     sg13g2_and2_1         $ two gate inputs
+Xclk2_delay        clk2_slow clk2 vddd vss                                        delay                 $ drawn, falls about 2.5 ns late
+Xclk2_settle       clk2_late clk2_slow vddd vss                                   sg13g2_buf_2          $ sharp edges ahead of the main gate
+Xmain2_gate        main2 main1 clk2_late vddd vss                                 sg13g2_nor2b_2        $ cross-coupled pair
+Xmain2_delay       main2_late main2 vddd vss                                      delay                 $ rises after the equalizer opens
+Xearly2_gate       early2 clk2 main2 vddd vss                                     sg13g2_and2_1         $ two gate inputs
+Xphase1_driver     phase1 main1 vddd vss                                          sg13g2_buf_2          $ amplifier switches
+Xmain2_inverter    main2_n main2 vddd vss                                         sg13g2_inv_1          $ three loads
+Xphase2_driver     phase2 main2_n vddd vss                                        sg13g2_inv_2          $ amplifier switches
 
 * ------------------------------------------------------------------------------
-* Registers
+* Hold and track
 * ------------------------------------------------------------------------------
-* The track registers store the complement of track, so reset sets both to tracking. The first
-* hold register takes rst_n as data because the kit tie cell's floating nodes stop the operating
-* point at slow_cold.
-Xtrack1_register    track1_n track1 main1 track_next_n rst_n vddd vss      sg13g2_dfrbp_1        $ both polarities used
-Xtrack2_register    track2_n track2 main2 track_next_n rst_n vddd vss      sg13g2_dfrbp_1        $ both polarities used
-Xhold_first         release1 main1 rst_n rst_n vddd vss                    sg13g2_dfrbpq_1       $ single load
-Xhold_second        release2 hold_raw main1 release1 rst_n vddd vss        sg13g2_dfrbp_1        $ both polarities used
+* The hold flops take rst_n as data because the kit tie cell's floating nodes stop the operating
+* point at slow_cold, and release hold at the second phase1 edge after rst. The track latches form
+* a two-phase pipeline: track1 follows track while phase1 is high and holds it through phase2, the
+* only phase that reads it, and track2 copies track1 while phase2 is high and holds it through
+* phase1. They stay reset until the first phase1 edge after rst, where flops clocked by phase1
+* would first load, and both read tracking while reset.
+Xrelease_first     release1 main1 rst_n rst_n vddd vss                            sg13g2_dfrbpq_1       $ second flop, track latch resets
+Xrelease_second    release2 main1 release1 rst_n vddd vss                         sg13g2_dfrbpq_1       $ single load
+Xhold_driver       hold release2 vddd vss                                         sg13g2_inv_2          $ two switches, tie gate
+Xtrack1_latch      track1_n track_n main1 release1 vddd vss                       sg13g2_dlhrq_1        $ open in main1
+Xtrack1_inverter   track1 track1_n vddd vss                                       sg13g2_inv_1          $ two gate inputs
+Xtrack2_latch      track2_n track1_n main2 release1 vddd vss                      sg13g2_dlhrq_1        $ open in main2
+Xselect_driver     select track2_n vddd vss                                       sg13g2_inv_2          $ selector, also track2
 
 * ------------------------------------------------------------------------------
-* Decision registers
+* Decision latches
 * ------------------------------------------------------------------------------
-* Each bank loads hi and lo as its amplify phase starts and keeps them until the phase ends, so
-* the DAC switches open with the main phase, after the sampling bank's top plates, and a decision
-* that changes at the strobe never reaches a bank that still closes the loop. Releasing the DAC
-* with the early phase kicked the summing node at the very edge where the other bank samples.
-Xa_high_register    a_high a_high_n main2 hi rst_n vddd vss                sg13g2_dfrbp_1        $ both polarities used
-Xa_low_register     a_low main2 lo rst_n vddd vss                          sg13g2_dfrbpq_1       $ two DAC gates
-Xb_high_register    b_high b_high_n main1 hi rst_n vddd vss                sg13g2_dfrbp_1        $ both polarities used
-Xb_low_register     b_low main1 lo rst_n vddd vss                          sg13g2_dfrbpq_1       $ two DAC gates
+* One latch pair serves both banks. It is open only while neither bank amplifies, so it takes hi
+* and lo after the strobe that ends each main phase, closes once the next bank closes its loop,
+* and holds the decision while the comparators strobe again at the end of that phase. A DAC select
+* falls with its bank's amplify gate, before the latches open. The latches are open at the
+* operating point, so they need no reset.
+Xdecision_gate     decision_open a_amplify b_amplify vddd vss                     sg13g2_nor2_1         $ both latch gates
+Xhigh_latch        high hi decision_open vddd vss                                 sg13g2_dlhq_1         $ three gate inputs
+Xlow_latch         low lo decision_open vddd vss                                  sg13g2_dlhq_1         $ three gate inputs
+Xhigh_inverter     high_n high vddd vss                                           sg13g2_inv_1          $ two DAC gates
+Xlow_inverter      low_n low vddd vss                                             sg13g2_inv_1          $ two DAC gates
 
 * ------------------------------------------------------------------------------
 * Bank A
 * ------------------------------------------------------------------------------
-Xa_track_gate       a_track_n main1 track2 main2 track1 vddd vss           sg13g2_a22oi_1        $ driver and tie gate
-Xa_track_driver     a_track a_track_n vddd vss                             sg13g2_inv_2          $ eight switches
-Xa_topvcm_gate      a_topvcm_n early2 track1 early1 vddd vss               sg13g2_a21oi_1        $ single load
-Xa_topvcm_driver    a_topvcm a_topvcm_n vddd vss                           sg13g2_inv_2          $ eight switches
-Xa_sample_gate      a_sample_n main1 track2_n vddd vss                     sg13g2_nand2_1        $ single load
-Xa_sample_driver    a_sample a_sample_n vddd vss                           sg13g2_inv_2          $ eight switches
-Xa_feedback_gate    a_feedback_n main1 track2_n main2 track1_n vddd vss    sg13g2_a22oi_1        $ single load
-Xa_feedback_driver  a_feedback a_feedback_n vddd vss                       sg13g2_inv_2          $ eight switches
-Xa_amplify_gate     a_amplify_n main2 main2_late track1_n vddd vss         sg13g2_nand3_1        $ single load
-Xa_amplify_driver   a_amplify a_amplify_n vddd vss                         sg13g2_inv_2          $ eight switches
-Xa_dac_gate         a_dac_enable main2 main2_late track1_n vddd vss        sg13g2_and3_1         $ three gate inputs
-Xa_dacp_gate        a_dacp_n a_dac_enable a_high vddd vss                  sg13g2_nand2_1        $ single load
-Xa_dacp_driver      a_dacp a_dacp_n vddd vss                               sg13g2_inv_1          $ four switches
-Xa_dacn_gate        a_dacn_n a_low a_dac_enable vddd vss                   sg13g2_nand2b_1       $ single load
-Xa_dacn_driver      a_dacn a_dacn_n vddd vss                               sg13g2_inv_1          $ four switches
-Xa_dacz_gate        a_dacz_n a_dac_enable a_low a_high_n vddd vss          sg13g2_nand3_1        $ single load
-Xa_dacz_driver      a_dacz a_dacz_n vddd vss                               sg13g2_inv_1          $ four switches
+Xa_track_gate      a_track_n main1 select main2 track1 vddd vss                   sg13g2_a22oi_1        $ driver and tie gate
+Xa_track_driver    a_track a_track_n vddd vss                                     sg13g2_inv_2          $ four switches
+Xa_topvcm_gate     a_topvcm_n early2 track1 early1 vddd vss                       sg13g2_a21oi_1        $ single load
+Xa_topvcm_driver   a_topvcm a_topvcm_n vddd vss                                   sg13g2_inv_2          $ two switches, strobe gate
+Xa_sample_gate     a_sample_n main1 track2_n vddd vss                             sg13g2_nand2_1        $ three loads
+Xa_sample_driver   a_sample a_sample_n vddd vss                                   sg13g2_inv_2          $ two switches
+Xa_amplify_term    a_amplify_term_n main2 track1_n vddd vss                       sg13g2_nand2_1        $ single load
+Xa_feedback_gate   a_feedback a_sample_n a_amplify_term_n vddd vss                sg13g2_nand2_2        $ two switches
+Xa_amplify_gate    a_amplify_n main2 main2_late track1_n vddd vss                 sg13g2_nand3_1        $ driver and DAC gates
+Xa_amplify_driver  a_amplify a_amplify_n vddd vss                                 sg13g2_inv_2          $ two switches, two gates
+Xa_dacp_gate       a_dacp a_amplify_n high_n vddd vss                             sg13g2_nor2_2         $ two switches
+Xa_dacn_gate       a_dacn a_amplify_n low vddd vss                                sg13g2_nor2_2         $ two switches
+Xa_dacz_gate       a_dacz a_amplify_n high low_n vddd vss                         sg13g2_nor3_2         $ two switches
 
 * ------------------------------------------------------------------------------
 * Bank B
 * ------------------------------------------------------------------------------
-Xb_topvcm_gate      b_topvcm_n early1 track2 early2 vddd vss               sg13g2_a21oi_1        $ single load
-Xb_topvcm_driver    b_topvcm b_topvcm_n vddd vss                           sg13g2_inv_2          $ eight switches
-Xb_sample_driver    b_sample main2 vddd vss                                sg13g2_buf_2          $ eight switches
-Xb_feedback_gate    b_feedback_n main1 track2_n main2 vddd vss             sg13g2_a21oi_1        $ single load
-Xb_feedback_driver  b_feedback b_feedback_n vddd vss                       sg13g2_inv_2          $ eight switches
-Xb_amplify_gate     b_amplify_n main1 main1_late track2_n vddd vss         sg13g2_nand3_1        $ single load
-Xb_amplify_driver   b_amplify b_amplify_n vddd vss                         sg13g2_inv_2          $ eight switches
-Xb_dac_gate         b_dac_enable main1 main1_late track2_n vddd vss        sg13g2_and3_1         $ three gate inputs
-Xb_dacp_gate        b_dacp_n b_dac_enable b_high vddd vss                  sg13g2_nand2_1        $ single load
-Xb_dacp_driver      b_dacp b_dacp_n vddd vss                               sg13g2_inv_1          $ four switches
-Xb_dacn_gate        b_dacn_n b_low b_dac_enable vddd vss                   sg13g2_nand2b_1       $ single load
-Xb_dacn_driver      b_dacn b_dacn_n vddd vss                               sg13g2_inv_1          $ four switches
-Xb_dacz_gate        b_dacz_n b_dac_enable b_low b_high_n vddd vss          sg13g2_nand3_1        $ single load
-Xb_dacz_driver      b_dacz b_dacz_n vddd vss                               sg13g2_inv_1          $ four switches
+Xb_topvcm_gate     b_topvcm_n early1 select early2 vddd vss                       sg13g2_a21oi_1        $ single load
+Xb_topvcm_driver   b_topvcm b_topvcm_n vddd vss                                   sg13g2_inv_2          $ two switches, strobe gate
+Xb_sample_driver   b_sample main2_n vddd vss                                      sg13g2_inv_2          $ two switches
+Xb_feedback_gate   b_feedback main2_n a_sample_n vddd vss                         sg13g2_nand2_2        $ two switches
+Xb_amplify_gate    b_amplify_n main1 main1_late track2_n vddd vss                 sg13g2_nand3_1        $ driver and DAC gates
+Xb_amplify_driver  b_amplify b_amplify_n vddd vss                                 sg13g2_inv_2          $ two switches, two gates
+Xb_dacp_gate       b_dacp b_amplify_n high_n vddd vss                             sg13g2_nor2_2         $ two switches
+Xb_dacn_gate       b_dacn b_amplify_n low vddd vss                                sg13g2_nor2_2         $ two switches
+Xb_dacz_gate       b_dacz b_amplify_n high low_n vddd vss                         sg13g2_nor3_2         $ two switches
 
 * ------------------------------------------------------------------------------
 * Control and strobe
 * ------------------------------------------------------------------------------
 * The equalizer shorts the amplifier inputs between the main phases, while neither bank closes the
-* loop. Without it the floating inputs took up 2 to 6 mV of charge injection and drift in the gap,
-* which the next bank carried into its residue. The strobe terms use early_done, low from the
-* clock's rise until the early phase falls. A main phase alone would let the strobe pulse while
-* its early phase rises. One short delay cell keeps the strobe behind the local inverters that
-* open the top-plate PMOS devices.
-Xtie_gate           tie_raw a_track_n hold_raw vddd vss                    sg13g2_nor2_1         $ single load
-Xtie_driver         tie tie_raw vddd vss                                   sg13g2_buf_2          $ eight switches
-Xhold_driver        hold hold_raw vddd vss                                 sg13g2_buf_2          $ eight switches
-Xequalize_gate      equalize main1 main2 vddd vss                          sg13g2_nor2_2         $ one switch, no buffer delay
-Xpreset_driver      preset rst vddd vss                                    sg13g2_buf_2          $ eight switches
-Xstrobe_gate        strobe_n main1 early1_done main2 early2_done vddd vss  sg13g2_a22oi_1        $ single load
-Xstrobe_driver      strobe strobe_n vddd vss                               sg13g2_inv_4          $ two comparator clocks
-Xselect_driver      select track2 vddd vss                                 sg13g2_buf_2          $ selector switches
-Xphase1_driver      phase1 main1 vddd vss                                  sg13g2_buf_2          $ eight switches
-Xphase2_driver      phase2 main2 vddd vss                                  sg13g2_buf_2          $ eight switches
+* loop, and closes only once both amplify gates are low. Without it the floating inputs took up 2
+* to 6 mV of charge injection and drift in the gap, which the next bank carried into its residue.
+* Each strobe term waits for the sampling bank's top-plate control to fall after its clock, and is
+* low from the clock's rise, so the strobe never pulses while a main phase rises. One short delay
+* cell keeps the strobe's rise behind the bank's local inverters that open the top-plate PMOS
+* devices, and the strobe falls with its main phase.
+Xtie_gate          tie a_track_n hold vddd vss                                    sg13g2_nor2_2         $ two switches
+Xequalize_gate     equalize main1 main2 a_amplify b_amplify vddd vss              sg13g2_nor4_2         $ one switch
+Xpreset_driver     preset rst_n vddd vss                                          sg13g2_inv_2          $ ten amplifier switches
+Xstrobe1_ready     strobe1_ready clk1 a_topvcm vddd vss                           sg13g2_nor2_1         $ single load
+Xstrobe2_ready     strobe2_ready clk2 b_topvcm vddd vss                           sg13g2_nor2_1         $ single load
+Xstrobe_gate       strobe_raw_n main1 strobe1_ready main2 strobe2_ready vddd vss  sg13g2_a22oi_1        $ delay and driver
+Xstrobe_delay      strobe_late_n strobe_raw_n vddd vss                            sg13g2_dlygate4sd1_1  $ behind the top-plate inverters
+Xstrobe_driver     strobe strobe_raw_n strobe_late_n vddd vss                     sg13g2_nor2_2         $ two comparator clocks
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-XCmain1             main1 vss                                              cparasitic c=2f       $ fanout route
-XCmain2             main2 vss                                              cparasitic c=2f       $ fanout route
-XCmain1_late        main1_late vss                                         cparasitic c=2f       $ fanout route
-XCmain2_late        main2_late vss                                         cparasitic c=2f       $ fanout route
-XCearly1            early1 vss                                             cparasitic c=2f       $ fanout route
-XCearly2            early2 vss                                             cparasitic c=2f       $ fanout route
-XCtrack1            track1 vss                                             cparasitic c=2f       $ fanout route
-XCtrack1_n          track1_n vss                                           cparasitic c=2f       $ fanout route
-XCtrack2            track2 vss                                             cparasitic c=2f       $ fanout route
-XCtrack2_n          track2_n vss                                           cparasitic c=2f       $ fanout route
-XCrst_n             rst_n vss                                              cparasitic c=2f       $ fanout route
-XCa_high            a_high vss                                             cparasitic c=2f       $ fanout route
-XCa_high_n          a_high_n vss                                           cparasitic c=2f       $ fanout route
-XCa_low             a_low vss                                              cparasitic c=2f       $ fanout route
-XCb_high            b_high vss                                             cparasitic c=2f       $ fanout route
-XCb_high_n          b_high_n vss                                           cparasitic c=2f       $ fanout route
-XCb_low             b_low vss                                              cparasitic c=2f       $ fanout route
-XCa_dac_enable      a_dac_enable vss                                       cparasitic c=2f       $ fanout route
-XCb_dac_enable      b_dac_enable vss                                       cparasitic c=2f       $ fanout route
-XCa_track           a_track vss                                            cparasitic c=5f       $ output route
-XCa_topvcm          a_topvcm vss                                           cparasitic c=5f       $ output route
-XCa_sample          a_sample vss                                           cparasitic c=5f       $ output route
-XCa_feedback        a_feedback vss                                         cparasitic c=5f       $ output route
-XCa_amplify         a_amplify vss                                          cparasitic c=5f       $ output route
-XCa_dacp            a_dacp vss                                             cparasitic c=5f       $ output route
-XCa_dacn            a_dacn vss                                             cparasitic c=5f       $ output route
-XCa_dacz            a_dacz vss                                             cparasitic c=5f       $ output route
-XCb_topvcm          b_topvcm vss                                           cparasitic c=5f       $ output route
-XCb_sample          b_sample vss                                           cparasitic c=5f       $ output route
-XCb_feedback        b_feedback vss                                         cparasitic c=5f       $ output route
-XCb_amplify         b_amplify vss                                          cparasitic c=5f       $ output route
-XCb_dacp            b_dacp vss                                             cparasitic c=5f       $ output route
-XCb_dacn            b_dacn vss                                             cparasitic c=5f       $ output route
-XCb_dacz            b_dacz vss                                             cparasitic c=5f       $ output route
-XCtie               tie vss                                                cparasitic c=5f       $ output route
-XChold              hold vss                                               cparasitic c=5f       $ output route
-XCequalize          equalize vss                                           cparasitic c=5f       $ output route
-XCpreset            preset vss                                             cparasitic c=5f       $ output route
-XCstrobe            strobe vss                                             cparasitic c=5f       $ output route
-XCselect            select vss                                             cparasitic c=5f       $ output route
-XCphase1            phase1 vss                                             cparasitic c=5f       $ output route
-XCphase2            phase2 vss                                             cparasitic c=5f       $ output route
+XCmain1_late       main1_late vss                                                 cparasitic c=2f       $ fanout route
+XCmain2_late       main2_late vss                                                 cparasitic c=2f       $ fanout route
+XCearly1           early1 vss                                                     cparasitic c=2f       $ fanout route
+XCearly2           early2 vss                                                     cparasitic c=2f       $ fanout route
+XCtrack1           track1 vss                                                     cparasitic c=2f       $ fanout route
+XCtrack1_n         track1_n vss                                                   cparasitic c=2f       $ fanout route
+XCtrack2_n         track2_n vss                                                   cparasitic c=2f       $ fanout route
+XCrelease1         release1 vss                                                   cparasitic c=2f       $ fanout route
+XCrst_n            rst_n vss                                                      cparasitic c=2f       $ fanout route
+XChigh             high vss                                                       cparasitic c=2f       $ fanout route
+XChigh_n           high_n vss                                                     cparasitic c=2f       $ fanout route
+XClow              low vss                                                        cparasitic c=2f       $ fanout route
+XClow_n            low_n vss                                                      cparasitic c=2f       $ fanout route
+XCdecision_open    decision_open vss                                              cparasitic c=2f       $ fanout route
+XCa_sample_n       a_sample_n vss                                                 cparasitic c=2f       $ fanout route
+XCa_amplify_n      a_amplify_n vss                                                cparasitic c=2f       $ fanout route
+XCb_amplify_n      b_amplify_n vss                                                cparasitic c=2f       $ fanout route
+XCmain1            main1 vss                                                      cparasitic c=2f       $ fanout route
+XCmain2            main2 vss                                                      cparasitic c=2f       $ fanout route
+XCmain2_n          main2_n vss                                                    cparasitic c=2f       $ fanout route
+XCa_track_n        a_track_n vss                                                  cparasitic c=2f       $ fanout route
+XCstrobe_raw_n     strobe_raw_n vss                                               cparasitic c=2f       $ fanout route
+XCa_track          a_track vss                                                    cparasitic c=5f       $ output route
+XCa_topvcm         a_topvcm vss                                                   cparasitic c=5f       $ output route
+XCa_sample         a_sample vss                                                   cparasitic c=5f       $ output route
+XCa_feedback       a_feedback vss                                                 cparasitic c=5f       $ output route
+XCa_amplify        a_amplify vss                                                  cparasitic c=5f       $ output route
+XCa_dacp           a_dacp vss                                                     cparasitic c=5f       $ output route
+XCa_dacn           a_dacn vss                                                     cparasitic c=5f       $ output route
+XCa_dacz           a_dacz vss                                                     cparasitic c=5f       $ output route
+XCb_topvcm         b_topvcm vss                                                   cparasitic c=5f       $ output route
+XCb_sample         b_sample vss                                                   cparasitic c=5f       $ output route
+XCb_feedback       b_feedback vss                                                 cparasitic c=5f       $ output route
+XCb_amplify        b_amplify vss                                                  cparasitic c=5f       $ output route
+XCb_dacp           b_dacp vss                                                     cparasitic c=5f       $ output route
+XCb_dacn           b_dacn vss                                                     cparasitic c=5f       $ output route
+XCb_dacz           b_dacz vss                                                     cparasitic c=5f       $ output route
+XCtie              tie vss                                                        cparasitic c=5f       $ output route
+XChold             hold vss                                                       cparasitic c=5f       $ output route
+XCequalize         equalize vss                                                   cparasitic c=5f       $ output route
+XCpreset           preset vss                                                     cparasitic c=5f       $ output route
+XCstrobe           strobe vss                                                     cparasitic c=5f       $ output route
+XCselect           select vss                                                     cparasitic c=5f       $ output route
+XCphase1           phase1 vss                                                     cparasitic c=5f       $ output route
+XCphase2           phase2 vss                                                     cparasitic c=5f       $ output route
 
 .ends phases
