@@ -10,10 +10,12 @@ startup : converter start-up from a supply ramp
 .include $ROOT/cells/stage.spice
 .include $ROOT/cells/chordcycle.spice
 
-* The whole converter holds about 800 PSP devices.  KLU and a relative
-* tolerance of 1e-3 halve the run time against the project's 1e-4, which
-* still resolves a tenth of an LSB at the input.
-.option method=gear reltol=1e-3 klu
+* KLU at the project's relative tolerance.  At 1e-3 the ramp stopped on
+* a time step of 6e-21 s at a clock edge at two to four corners, which
+* moved with each change of the phases block, and a 2.5 ns step ceiling or
+* trtol=5 did not cure it.  1e-4 costs about twice the time and ran
+* through at every corner.
+.option method=gear reltol=1e-4 klu
 
 * With the first stage doubled, the ramp stopped on a time step of 6e-21 s
 * at vrefp at slow_cold and -20 C.  The 1 Tohm shunt of the converter
