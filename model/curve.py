@@ -39,6 +39,7 @@ SOURCES = (
     "cells/comparator.spice",
     "cells/ladder.spice",
     "cells/bias.spice",
+    "scripts/merge_extracted.py",
 )
 
 
