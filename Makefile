@@ -19,7 +19,7 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
-.PHONY: all test layout drawing layout-plot controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records residue-curve noise-contributors plot-packages budget clean
+.PHONY: all test layout drawing layout-plot phases counts controller signoff pytest flow controller-bench demo ron overrange mismatch crossings records residue-curve noise-contributors plot-packages budget clean
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -187,6 +187,18 @@ doc/plots/ron.png: benches/ron.sp cells/tgate.spice scripts/plot_ron.py | plot-p
 
 budget:
 	$(PYTHON) -m budget
+
+# Edges and non-overlaps of the phases block at the three corners and both
+# temperature ends, about 8 CPU-minutes.
+phases:
+	mkdir -p build
+	$(SIGNOFF) sim signoff/chordcycle.toml phases --corner typ,slow_cold,fast_hot --at temp=-20,105 \
+	    -j $(JOBS) --out build/phases | tee build/phases.log
+
+# Runs, analysis time, Newton iterations and MOSFET instances per bench of
+# the last sign-off of the converter.
+counts:
+	$(PYTHON) scripts/ci_counts.py build/signoff/chordcycle/spec
 
 clean:
 	rm -rf build

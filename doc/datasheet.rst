@@ -21,8 +21,8 @@ cascode on the same side, so no nulling resistor is needed.
 A controller in synthesisable SystemVerilog sequences the conversion,
 records the comparator decisions and forms the code with the
 redundant-bit correction. The analog blocks are hand-written SPICE on the
-kit's devices, the clock phases are kit standard cells, and the amplifier
-with its CMFB is drawn by script from the kit's PCells.
+kit's devices, the clock phases are kit standard cells with a drawn delay,
+and the amplifier with its CMFB is drawn by script from the kit's PCells.
 
 2. Operation
 ============
@@ -126,8 +126,9 @@ on falling clock edges.
      - track is high, bank A tracks the input.  After reset the first
        conversion starts at h8.
    * - end of h9
-     - track falls at the falling edge of clk2, 1.7 ns or more ahead of
-       the phases block's register load at the start of h10.
+     - track falls at the falling edge of clk2, ahead of the phases
+       block's track latch, which is open while the main phase of h10 is
+       high.
    * - end of h10
      - bank A's top plates open (the sampling instant) and decision 1 is
        strobed.
@@ -150,7 +151,10 @@ The latency from the sampling instant to valid is 1.0 us. The next strobe
 follows the recording clock edge by 0.36 ns at fast_hot, 0.52 ns at typ
 and 0.82 ns at slow_cold before the comparator's own delay, measured in
 convert with the controller while the first conversion still started at
-h0. The edges are the same for a conversion that starts at h8.
+h0, on the previous release's phases block. The new block's strobe comes
+0.2 to 0.4 ns later after its clock edge (``make phases``), so these
+margins are larger now, and they were not measured again in convert. The
+edges are the same for a conversion that starts at h8.
 
 5. Electrical characteristics
 =============================
@@ -174,37 +178,37 @@ with the extracted amplifier, or from the extracted amplifier alone.
      - Source
    * - Amplifier DC differential gain
      - at least 70 dB
-     - 73.1 dB
+     - 72.9 dB
      - slow_cold, 105 C
      - amp_loop, extracted amplifier in the stage
    * - Amplifier DC gain, stretch
      - at least 78 dB
-     - 73.1 dB, missed
+     - 72.9 dB, missed
      - slow_cold, 105 C
      - amp_loop, extracted amplifier in the stage
    * - Amplifier alone with its CMFB, DC gain
      - at least 70 dB
-     - 73.5 dB
+     - 73.2 dB
      - slow_cold, 105 C
      - ota_gain, extracted amplifier
    * - Differential-mode phase margin
      - at least 60 deg
-     - 62.1 deg
+     - 62.4 deg
      - fast_hot, 105 C
      - amp_loop, extracted amplifier in the stage
    * - Common-mode phase margin, worse loop
      - at least 50 deg
-     - 53.9 deg
+     - 54.5 deg
      - slow_cold, -20 C
      - amp_loop, extracted amplifier in the stage
    * - Residue error 60 ns after a full-scale step
      - at most 0.5 mV
-     - 0.105 mV
+     - 0.104 mV
      - slow_cold, 105 C
      - settle, whole converter, extracted amplifier
    * - Output common-mode error 5 us after the supply ramp
      - at most 10 mV
-     - 8.9 mV
+     - 7.3 mV
      - slow_cold, 105 C
      - startup, whole converter, extracted amplifier
    * - Sixteen DC inputs, typical corner
@@ -219,22 +223,22 @@ with the extracted amplifier, or from the extracted amplifier alone.
      - convert, transistors with the controller
    * - Supply power while converting
      - at most 2.0 mW
-     - 0.629 mW
+     - 0.641 mW
      - typ
      - convert, transistors, averaged over h10 to h19
    * - SNDR, -1 dBFS sine near 250 kHz, with mismatch
      - at least 56 dB
-     - 59.18 dB
-     - fast_hot, sample 7
+     - 59.19 dB
+     - fast_hot, sample 4
      - model, parameters from block runs
    * - SNDR, stretch
      - at least 59 dB
-     - 59.18 dB
-     - fast_hot, sample 7
+     - 59.19 dB
+     - fast_hot, sample 4
      - model, parameters from block runs
    * - Input-referred noise, estimate from .noise and kT/C
      - at most 300 uV
-     - 192.8 uV
+     - 191.8 uV
      - fast_hot
      - model, parameters from block runs
    * - Model against transistor codes, sixteen inputs
@@ -268,8 +272,9 @@ with the extracted amplifier, or from the extracted amplifier alone.
      -
      - OpenROAD flow
 
-The project's own rows, with limits from the error budget, are given
-below. Every one is met.
+The project's own rows are given below, with limits from the error budget
+and, for the first-stage margins, from the gain's triode edge. The two
+margin rows are missed at 1.08 V and 105 C and stand on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -282,17 +287,17 @@ below. Every one is met.
      - Source
    * - Residue error at the sampling instant, sixteen inputs
      - at most 0.85 mV
-     - 0.81 mV
-     - typ, -0.4682617 V
+     - 0.78 mV
+     - typ, 0.4067383 V
      - convert, transistors with the controller
    * - Amplifier output common mode in the clocked stage
      - within 50 mV
-     - 6.2 mV
+     - 5.7 mV
      - every corner
      - amp_loop, extracted amplifier in the stage
    * - Amplifier first-stage common mode in the clocked stage
      - within 50 mV
-     - 4.3 mV
+     - 3.9 mV
      - every corner
      - amp_loop, extracted amplifier in the stage
    * - Comparator trip point error, +125 mV, three sigma
@@ -307,14 +312,24 @@ below. Every one is met.
      - comparator_trip, 15 samples, schematic
    * - Amplifier input-referred offset, three sigma
      - within 10 mV
-     - 4.1 mV
-     - slow_cold
+     - -5.4 mV
+     - fast_hot
      - amp_offset, 20 samples, extracted amplifier in the stage
    * - Cs/Cf ratio error, one sigma
      - at most 0.0775 %
-     - 0.043 %
+     - 0.053 %
      - slow_cold
      - stage_gain, 10 samples, schematic
+   * - Input pair's Vds above saturation in the stage
+     - at least 40 mV
+     - 13.3 mV, missed
+     - slow_cold, 105 C
+     - amp_loop, extracted amplifier in the stage
+   * - NMOS cascode's Vds above saturation in the stage
+     - at least 40 mV
+     - 10.7 mV, missed
+     - slow_cold, 105 C
+     - amp_loop, extracted amplifier in the stage
 
 6. Offset and gain error
 ========================
@@ -388,15 +403,15 @@ from the model bench's nominal runs in the sign-off.
    * - typ
      - 75 uV
      - 238 uV
-     - 157 uV
+     - 156 uV
    * - slow_cold
      - 73 uV
      - 196 uV
      - 135 uV
    * - fast_hot
      - 88 uV
-     - 297 uV
-     - 193 uV
+     - 295 uV
+     - 192 uV
 
 The SNDR comes from a 4096-point coherent FFT of the model's codes for a
 -1 dBFS sine in bin 2039, 248.9 kHz at 500 kS/s. The level of -1 dBFS
@@ -407,8 +422,9 @@ level, so a moving input near Nyquist is sampled late by an amount that
 depends on its level. The stage's residue follows its measured curve
 (``make residue-curve``), whose departure from a straight line is at most
 35 uV at the input. The SNDR is 59.84 dB at typ, 59.92 dB at slow_cold and
-59.24 dB at fast_hot without mismatch (``make records``), and at least
-59.18 dB over the thirty samples of the sign-off.
+59.24 dB at fast_hot without mismatch (``make records`` on the previous
+release's stage, not run again on this one), and at least 59.19 dB over
+the thirty samples of the sign-off.
 
 The amplifier's first stage and its Cc are twice the first cut's, at the
 same bandwidth, and the bank's capacitors are 0.875 pF each, which took the
@@ -445,8 +461,9 @@ run: one conversion takes more than two minutes of CPU.
 
 Every figure above comes from one of the runs below. Each ran on ngspice
 45 with the IHP SG13G2 kit, with the amplifier as Magic's extraction of its
-layout in every converter bench, and the other blocks as schematics with
-junction areas and estimated wire loads.
+layout in every converter bench, each device's fingers merged into one
+instance, and the other blocks as schematics with junction areas and
+estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -456,7 +473,7 @@ junction areas and estimated wire loads.
      - Command
      - What it gives
    * - Sign-off
-     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of this release, which ended ``SIGNOFF PASS``
+     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of c250fbf, which ended ``SIGNOFF OPEN`` with only the two pending margin rows failing
      - every row of section 5, the controller and flow rows included
    * - Drawn amplifier
      - ``signoff run signoff/ota.toml`` within the same CI run
@@ -478,7 +495,13 @@ The amplifier with its CMFB is drawn by ``layout/ota.py`` from the kit's
 PCells. The input pair is common-centroid in two rows with dummies at both
 ends, and the compensation and CMFB capacitors are mirrored about the axis
 of symmetry. The cell measures 131.0 um by 300.7 um, with zero DRC errors
-and an LVS match.
+and an LVS match. Magic's extraction gives each finger its own device, 278
+MOSFETs, and ``make layout`` merges the fingers of each device into one
+instance, 104 in all, with every extracted capacitor kept. The kit's model
+cards divide a device's gate fringe by its finger count, so the merge adds
+the fringe of the joined fingers back as fixed capacitors, and the merged
+netlist simulates within 0.003 degrees, 0.0001 dB and 0.014 mV of
+Magic's (design review, section 8.2).
 
 .. figure:: plots/ota_layout.png
 

@@ -878,3 +878,463 @@ convert runs made three of each.  In every run one stage_gain sample (typ,
 sample 7) reached its operating point only by ngspice's transient
 fallback, which the sign-off notes.  Its ratio error, -0.063 %, lies among
 the other samples'.
+
+8. Review repairs, merged extraction and CI room
+================================================
+
+The review of the noise work found runs shared between convert's inputs,
+CI over its ceiling, an input pair near triode when hot, and a start-up
+figure read at a clock edge.  The plan for the drawn bank added D1 to D5.
+Runs named "sign-off" below are the CI run of section 8.5, on Magic's
+extraction of the amplifier with its fingers merged and every other block
+as a schematic.
+
+8.1 Repairs and findings
+------------------------
+
+The table below gives each repair and the findings D1, D2, D4 and D5 with
+the fix and the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - V1
+     - convert's stage_gain and amp_offset runs were shared between the
+       sixteen inputs of a corner through a store keyed by the deck's
+       content, so one run read what another had written.
+     - serious
+     - The store is gone.  Each convert run simulates stage_gain and
+       amp_offset in folders of its own run, and nothing one run writes
+       is read by another.  The committed residue curve, a generated file
+       with its generator and a staleness test, stays.
+     - Sign-off: 48 convert runs, each with its own stage_gain and
+       amp_offset run (section 8.5).
+   * - V2, D1
+     - CI took 224.1 CPU minutes with the shared runs, over the ceiling of
+       200, and left no room for the bank and the modes.
+     - serious
+     - The amplifier's extraction is merged finger by finger (V3, D2), and
+       the phases block makes the same edges from 346 MOSFETs
+       in place of 632 (section 8.4).  No row, corner, temperature or
+       mismatch sample was dropped.
+     - Sign-off: 140.8 CPU minutes, with the counts of section 8.5.
+   * - V3, D2
+     - Magic gives each finger its own device (278 MOSFETs in the
+       amplifier against 117 in its schematic), and a netlist that keeps
+       half of Magic's capacitance could drop the clock couplings that set
+       the output common mode.
+     - serious
+     - ``make layout`` merges each device's fingers into one instance
+       (summed w, ng the finger count, summed areas and perimeters, no m=)
+       and keeps every extracted capacitor with both its nodes: 104
+       instances.  The fringe that the kit's cards divide by ng is added
+       back per merged device (design failures, section 5.1).
+       signoff's ``extracted`` key points every configuration at it.
+     - The merge test: total capacitance of every net and capacitance to
+       each clock net within 0.5 % or 0.1 fF, total w per terminal set,
+       the fringe per set, and no m=.  ota.toml, sign-off: ``SIGNOFF
+       PASS`` on the merged netlist.  Section 8.2.
+   * - V4
+     - startup read its figure 2 ns after a clk2 edge, where it moved by
+       0.1 to 0.5 mV with solver settings.
+     - moderate
+     - The figure is read 0.5 ns before clk2 falls, at the end of the half
+       period, and the edge reading is printed beside it.
+     - Section 8.3.
+   * - D4
+     - A solver change that cuts rejected steps moves figures by up to half
+       of residue_error's margin.
+     - serious
+     - No solver change was made to save time.  startup now runs at the
+       project's relative tolerance of 1e-4 in place of 1e-3, since the
+       ramp stopped on a time step at some corners with the new phases
+       block (design failures, section 5.5).  That moves toward the
+       reference settings, and costs about twice the time of that bench.
+     - Section 8.3 gives startup at both tolerances.
+   * - D5
+     - The NMOS cascode line's fixed drop left the input pair 3.3 mV above
+       saturation at slow_cold and 105 C, and below it at slow_bcs_hot.
+     - serious
+     - Each cascode gate line takes its tap from an rppd divider across a
+       replica of its span, so the split follows the span and the sheet
+       cancels.  Three attempts are recorded in design failures, section
+       5.4.  The pair and cascode margins are rows of the project's own,
+       and stay pending below 40 mV at 1.08 V and 105 C.
+     - pair_headroom and cascode_headroom, sign-off, and amp_loop at the
+       three crossings: section 8.4.
+
+8.2 Magic's netlist against the merged one
+------------------------------------------
+
+amp_loop and startup ran at the three corners and both temperatures, and
+convert at the three corners for -0.4682617 V, the input of residue_error's
+worst figure, once on Magic's netlist and once on the merged one.  Both
+runs of each pair simulate the circuits and benches of a0806b7 (the previous
+release's phases block), made with ``signoff sim`` and a copy of the configuration
+without the ``extracted`` key.  The table below gives the largest shift of
+each figure against a tenth of that row's remaining margin at the same
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 22 24
+
+   * - Figure
+     - Largest shift
+     - Where
+     - Tenth of the margin there
+   * - amp_dc_gain
+     - 0.0001 dB
+     - typ, -20 C
+     - 1.16 dB
+   * - dm_phase_margin
+     - 0.0014 deg
+     - fast_hot, -20 C
+     - 0.26 deg
+   * - cm_phase_margin
+     - 0.0024 deg
+     - slow_cold, -20 C
+     - 0.45 deg
+   * - amp_output_common_mode
+     - 0.014 mV
+     - fast_hot, -20 C
+     - 4.7 mV
+   * - amp_first_common_mode
+     - 0.008 mV
+     - slow_cold, 105 C
+     - 4.6 mV
+   * - pair_headroom, cascode_headroom
+     - 0.001 mV
+     - typ, -20 C
+     - below its row at slow_cold, 105 C
+   * - startup
+     - 0.0041 mV
+     - fast_hot, 105 C
+     - 0.93 mV
+   * - residue_error
+     - 0.0009 mV
+     - typ
+     - 0.0045 mV
+   * - power
+     - 0.0001 mW
+     - typ
+     - 0.136 mW
+   * - code and model code
+     - 0
+     - every corner
+     - 0.4 LSB
+
+The analysis time fell from 335 to 164 s over the six amp_loop runs, from
+2042 to 1705 s over the six startup runs and from 420 to 359 s over the
+three convert runs with their block runs, on eight cores shared with other
+work.  Before the fringe was added back, the merged netlist moved
+dm_phase_margin by 0.8 degrees at typ, more than a tenth of its margin
+(design failures, section 5.1).
+
+8.3 Start-up readings
+---------------------
+
+startup now reads the output common-mode error 0.5 ns before clk2 falls,
+where the outputs have settled over the half period and the converter
+samples, and prints the reading 2 ns after that edge beside it.  The table
+below gives both readings of the runs of section 8.2 on the merged
+netlist (the previous release's phases block, relative tolerance 1e-3),
+and of the sign-off's runs on this release's phases block at 1e-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Case
+     - End of half period, section 8.2
+     - 2 ns after the edge, section 8.2
+     - End of half period, sign-off
+     - 2 ns after the edge, sign-off
+   * - typ, -20 C
+     - 0.992 mV
+     - 1.184 mV
+     - 0.879 mV
+     - 1.102 mV
+   * - typ, 105 C
+     - 4.606 mV
+     - 5.913 mV
+     - 4.528 mV
+     - 5.862 mV
+   * - slow_cold, -20 C
+     - 3.424 mV
+     - 4.308 mV
+     - 3.360 mV
+     - 4.570 mV
+   * - slow_cold, 105 C
+     - 7.404 mV
+     - 9.536 mV
+     - 7.252 mV
+     - 9.682 mV
+   * - fast_hot, -20 C
+     - 2.450 mV
+     - 2.558 mV
+     - 2.545 mV
+     - 2.672 mV
+   * - fast_hot, 105 C
+     - 0.700 mV
+     - 1.497 mV
+     - 0.648 mV
+     - 1.432 mV
+
+The reading at the end of the half period is 0.1 to 2.1 mV lower than the
+edge reading, since the edge reading catches the charge that the clock
+edge puts on the outputs.  On this release's phases block the runs at
+1e-3 with trtol=5 that ran through moved the end-of-period reading by at
+most 0.11 mV against 1e-4 (design failures, section 5.5), within a tenth
+of the 2.7 mV of margin at slow_cold and 105 C.
+
+8.4 Phases block and first-stage margins
+----------------------------------------
+
+The phases block now makes its main phases from one drawn delay a clock
+(``cells/delay.spice``: a weak long PMOS charging a MIM capacitor and a
+long restoring inverter, eight devices with its buffer) in place of seven
+kit delay cells, keeps the track and decision values in kit latches in
+place of flip-flops, and gates the main phases with the other phase's net
+directly.  It holds 346 MOSFETs in place of 632.  ``make phases`` ran its
+bench on the old and the new block.  The table below gives the edges that
+the block's comments promise, in ns, old against new, each the worse of
+the two phases or banks (the shorter hold and the later loop closure).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 15 15 15 15 16
+
+   * - Figure, old / new
+     - typ
+     - slow_cold, -20 C
+     - slow_cold, 105 C
+     - fast_hot, -20 C
+     - fast_hot, 105 C
+   * - Main phase held past its clock
+     - 2.91 / 2.75
+     - 3.94 / 3.69
+     - 4.50 / 4.37
+     - 2.04 / 1.90
+     - 2.51 / 2.37
+   * - Gap between the main phases
+     - 1.41 / 2.17
+     - 0.58 / 1.55
+     - 0.20 / 1.05
+     - 2.19 / 2.76
+     - 1.71 / 2.46
+   * - Strobe width
+     - 2.49 / 2.11
+     - 3.30 / 2.69
+     - 3.81 / 3.34
+     - 1.75 / 1.45
+     - 2.21 / 1.89
+   * - Strobe after the top plates open
+     - 0.03 / 0.26
+     - 0.09 / 0.44
+     - 0.05 / 0.41
+     - 0.01 / 0.17
+     - -0.00 / 0.18
+   * - Loop closed after the equalizer opens
+     - 0.44 / 0.79
+     - 0.60 / 1.05
+     - 0.69 / 1.27
+     - 0.30 / 0.55
+     - 0.37 / 0.74
+   * - DAC released after the other bank's top plates
+     - 2.79 / 2.58
+     - 3.74 / 3.41
+     - 4.33 / 4.11
+     - 1.96 / 1.78
+     - 2.45 / 2.25
+
+Every non-overlap is longer than before, and the old block's strobe came
+level with the top-plate edge at fast_hot and 105 C.  The strobe is 0.3 to
+0.6 ns shorter, which the sixteen inputs of dc_codes at every corner
+cover.
+
+The margins of the input pair and of the NMOS cascode above saturation
+are given below in mV, with the PMOS cascode's and the load's, from
+amp_loop on the merged netlist at the corners and on Magic's netlist at
+the crossings (section 8.2 shows the two agree within 0.001 mV).  The
+first column is the previous release's fixed drop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Case
+     - Pair, fixed drop
+     - Pair / NMOS cascode
+     - PMOS cascode / load
+     - Gain, dB
+   * - typ, -20 C
+     - 40.2
+     - 103.8 / 143.5
+     - 109.9 / 82.8
+     - 81.63
+   * - typ, 105 C
+     - 10.7
+     - 59.4 / 82.0
+     - 13.4 / 13.7
+     - 75.70
+   * - slow_cold, -20 C
+     - 34.4
+     - 60.8 / 70.8
+     - 150.5 / 88.5
+     - 80.26
+   * - slow_cold, 105 C
+     - 3.3
+     - 13.3 / 10.7
+     - 52.8 / 21.1
+     - 72.89
+   * - fast_hot, -20 C
+     - 43.8
+     - 149.9 / 219.1
+     - 70.5 / 74.3
+     - 82.73
+   * - fast_hot, 105 C
+     - 15.8
+     - 109.0 / 156.9
+     - -24.3 / 2.8
+     - 74.87
+   * - slow_bcs_cold
+     - 12.7
+     - 59.8 / 71.4
+     - 161.1 / 78.2
+     - 80.22
+   * - slow_bcs_hot
+     - -20.6
+     - 11.6 / 11.3
+     - 65.1 / 9.4
+     - 72.72
+   * - fast_hot_low
+     - -9.7
+     - 11.3 / 17.5
+     - -10.2 / -14.4
+     - 70.56
+
+At 1.08 V and 105 C the pair and the cascode share about 30 mV of room,
+so the 40 mV rows stay pending (design failures, section 5.4).  The
+crossings were run with ``signoff sim signoff/crossings.toml amp_loop``
+at the three crossings, not with the whole ``make crossings``.
+
+8.5 CI
+------
+
+``env HOME= /usr/bin/time -v bash .ci/run`` ran on a clean clone of
+c250fbf with ../shared beside it, on eight cores that one other
+simulation job shared.  It took 8,386.9 s of user and 58.8 s of system
+time, 140.8 CPU minutes, and 23 min 59 s of wall time, against 224.1 CPU
+minutes and 32 min 38 s measured in the review of the noise work.  The
+converter ended ``SIGNOFF OPEN`` with only the rows of ``signoff/pending``
+failing (pair_headroom and cascode_headroom), the drawn amplifier
+``SIGNOFF PASS``, the three planted faults of the converter and the one of
+the amplifier were caught, and 121 Python tests passed.  Commits after
+c250fbf change documents, the Makefile's two reporting targets and the
+column title of the count script.
+
+The table below gives each bench of that run from ``make counts``: its
+ngspice runs, their elapsed analysis time, their Newton iterations and the
+MOSFET instances of its largest circuit.  The elapsed times add up to more
+than the run's CPU time, since ngspice reports elapsed time and the runs
+shared the cores.  The iteration and instance counts do not move with the
+host.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 18 14 16
+
+   * - Bench
+     - Runs
+     - Elapsed, s
+     - Newton iterations
+     - MOSFETs
+     - Share of elapsed
+   * - convert (with its stage_gain and amp_offset runs)
+     - 144
+     - 5,035
+     - 1,145,788
+     - 706
+     - 52 %
+   * - startup
+     - 6
+     - 2,000
+     - 487,941
+     - 706
+     - 21 %
+   * - model (comparator_trip, amp_offset, tracking, stage_gain)
+     - 132
+     - 761
+     - 814,403
+     - 360
+     - 8 %
+   * - settle
+     - 6
+     - 414
+     - 83,077
+     - 706
+     - 4 %
+   * - comparator_trip
+     - 45
+     - 315
+     - 824,578
+     - 68
+     - 3 %
+   * - stage_gain
+     - 30
+     - 307
+     - 148,715
+     - 360
+     - 3 %
+   * - compensation_crossed fault (amp_loop)
+     - 6
+     - 273
+     - 159,154
+     - 364
+     - 3 %
+   * - amp_loop
+     - 6
+     - 215
+     - 92,065
+     - 364
+     - 2 %
+   * - amp_offset
+     - 60
+     - 174
+     - 69,212
+     - 360
+     - 2 %
+   * - sampling_capacitor_small fault (model)
+     - 12
+     - 47
+     - 75,906
+     - 360
+     - 0.5 %
+   * - ota_gain (drawn amplifier alone)
+     - 6
+     - 5
+     - 5,372
+     - 128
+     - 0.1 %
+
+The whole converter held 1,163 MOSFET instances in the review of the noise
+work, with Magic's 278 amplifier fingers and 632 devices in the phases
+block, and holds 706 now: 104 in the merged amplifier and 346 in the
+phases block.  A convert run's transient averaged 18,751 iterations and
+93 s of elapsed analysis time, against 21,349 iterations and 175 s at typ
+in that review, so the time fell with the instances and not with the
+iterations.  Four of the 48 convert runs stopped on their time step at
+xtrtol=5 and were made again by the command with xtrtol=1 (design
+failures, section 5.7); their stopped attempts quit before their rusage
+line and are not in the table.  startup now runs at a relative tolerance
+of 1e-4 (section 8.1, D4), which doubled its iterations per run against 1e-3.
+The counts of the faults' runs come from their logs, whose decks included
+a copy of the project that the sign-off had removed, so their instances
+are those of the benches that they rerun.

@@ -636,3 +636,137 @@ the default sparse solver stopped at the same point.  trtol=5 or a 2.5 ns
 step ceiling run through, at 0.58 and 0.57 mV, in 353 and 318 CPU seconds
 against 236 s for a 5 ns run at the lock's slow_cold.  The bench keeps
 5 ns for CI's sake, and the crossing stays on the pending list.
+
+5. Failures met in the review repairs
+=====================================
+
+Each entry below was met while removing the shared block runs, merging the
+extracted amplifier's fingers, moving the cascode gate lines and cutting
+the phases cell's devices.  Each gives the run's source and corner.
+
+5.1 Fringe capacitance lost by merged fingers
+---------------------------------------------
+
+With Magic's fingers merged into one instance each, amp_loop at typ moved
+the differential margin from 66.47 to 67.29 degrees at -20 C and from
+65.02 to 65.79 degrees at 105 C, and the common-mode margin by 0.7 to
+0.8 degrees, while the gain stayed within 0.001 dB.  The kit's LV model
+cards divide the outer fringe (cfrw, 2e-16 F/um for the NMOS and 1e-16 F/um
+for the PMOS) by ng, so a device of n fingers carries one finger's fringe
+where Magic's n separate fingers carry one each.  Over the amplifier the
+merge lost about 226 fF of gate-drain and gate-source capacitance.  The
+merge script now adds the lost (n - 1) fingers' fringe back as one
+capacitor from gate to drain and one from gate to source of each merged
+device.  PSP's fringe is bias-free, so a fixed capacitor is exact, and a
+trial run with them gave 65.017 degrees against Magic's 65.016.  The
+schematic's ng devices carry the reduced fringe as the kit's cards give it.
+
+5.2 Magic's netlist overwritten by the extraction command
+---------------------------------------------------------
+
+Once ota.toml named the merged netlist as its extraction, ``signoff
+extract`` wrote that netlist in place of Magic's, and on a clean build it
+failed for want of the file that it was to make.  ``make layout`` now
+extracts through a copy of the configuration without the key, written to
+``build/``, and merges from Magic's netlist there.
+
+5.3 The planted LVS fault read as a build error
+-----------------------------------------------
+
+With the extraction inside ``make layout``, the planted fault that crosses
+the cascode's gate in the drawn amplifier stopped at the extraction's own
+match, before the sign-off's lvs check could judge it.  The fault now
+builds the drawing alone (``make drawing``), and lvs catches it as before.
+
+5.4 NMOS cascode line
+---------------------
+
+The NMOS cascode line set the input pair's Vds as a fixed drop of 10 uA
+across 14 kohm of rppd above a replica of the pair's source.  At 1.08 V and
+105 C the pair sat 3.3 mV above saturation at slow_cold, and 20.6 mV below
+it at the crossing slow_bcs_hot (amp_loop, extracted amplifier).  The
+aim was at least 40 mV for both the pair and the NMOS cascode at every
+corner, both temperatures and the crossings slow_bcs_hot, slow_bcs_cold and
+fast_hot_low.  The span from the tail to the first-stage output is flat in
+temperature but moves with the supply (366, 487 and 612 mV at 1.08, 1.2
+and 1.32 V), while the pair's and the cascode's saturation voltages rise
+about 47 and 58 mV from -20 to 105 C.  Three attempts were made, each run
+on amp_loop at the three corners, both temperatures and the three
+crossings.
+
+1. A longer fixed drop (the rppd swept from 20 to 50 um of length).  At
+   35 um the pair had 35 mV at slow_cold and 105 C but the cascode was
+   13 mV inside triode, and the gain fell to 71.6 dB.  No drop that ignores
+   the supply serves both 1.08 and 1.2 V at 105 C, and a delta-Vgs over R
+   drop that tracks the saturation voltage has the same fault, since at
+   105 C typ needs the pair's drain at least 199 mV above the tail and
+   slow_cold at most 143 mV.
+2. A tap on an rppd divider across a replica of the span, from a copy of
+   vw_ref down to the replica of the pair's source, with the cascode's
+   bias diode on the tap.  The split follows the span, and the sheet
+   cancels in the ratio.  The pair's margin at slow_cold and 105 C rose to
+   13.3 mV and the cascode's fell from 22.2 to 10.7 mV, 11.6 and 11.3 mV
+   at slow_bcs_hot and 11.3 and 17.5 mV at fast_hot_low, all other cases
+   59 mV or more (extracted amplifier).  A quarter-size bias diode at
+   2.5 uA, tried first to shrink the tap's offset, sat 25 mV above the
+   cascode's fingers and left the cascode 14 mV inside triode.  The design
+   keeps this attempt.
+3. The NMOS cascode shorter, at 30 um by 0.5 um and at 40 um by 0.5 um,
+   with lengths from 0.4 to 1.3 um screened at slow_cold and 105 C (the
+   schematic).  The shorter cascode found 20 to 25 mV more room at best
+   (21.0 and 28.1 mV at 0.4 um), but its own gm/gds falls from 13.3 to
+   11.5, so the worst gain fell from 72.89 to 72.29 dB.  The bias diode
+   sets the cascode's source through its own Vgs, so a cascode that needs
+   less Vgs than the diode hands its room to the pair.  Not kept.
+
+At fast_hot_low the four stacked devices of one side share 5 mV of room
+(vdd less the tail is 739 mV against 731 mV of saturation voltages), so
+the room is missing from the stack, not from its split.  The rows stay on
+the pending list with their best figures.  The PMOS line was moved onto a
+divider tap across a replica of its own span in the same way, with its
+bias diode at the cascode's own current density.  A diode at half that
+density left the load 7 to 21 mV short of balance at 105 C from its
+n kT/q ln 2 offset.  At fast_hot and 105 C the PMOS cascode's Vsd is still
+24 mV below its saturation voltage (45 mV before the change), since the
+load and the cascode there have 31 mV less room than their two saturation
+voltages.
+
+5.5 startup's time step with the new phases block
+-------------------------------------------------
+
+With the phases block drawn from fewer devices, startup stopped on a time
+step of 6e-21 s near a clock edge at two of the six corner and
+temperature cases (typ at 105 C and fast_hot at -20 C), at vrefp, vrefn,
+iref or vinp, and at other cases after each change of the block.  The run
+was at KLU and a relative tolerance of 1e-3 with a 5 ns step ceiling.  A
+2.5 ns ceiling stopped at fast_hot and -20 C, which had run through at
+5 ns, trtol=5 stopped there too, and the default sparse solver stopped at
+typ and 105 C.  A second run inside the deck after a stop gave a figure,
+but the sign-off reads a stopped analysis in the log as a failed run.  At
+the project's relative tolerance of 1e-4 every case ran through, at about
+twice the time of the bench.  The figures moved by at most 0.11 mV against
+runs at 1e-3 with trtol=5 where those ran through.
+
+5.6 Residue error with the first cut of the new phases block
+------------------------------------------------------------
+
+The first cut of the new phases block gave 0.869 mV of residue error at
+typ and -0.4682617 V on convert, against 0.85 mV (0.804 mV with the kit
+cells).  Its main phases started about 0.5 ns later after the other's
+fall than before, and a kit delay cell sat between the drawn delay and
+each main gate to sharpen its edge.  A two-stage buffer in place of that
+delay cell brings the main phase's fall 0.3 ns earlier, and the residue
+error to 0.762 mV there and 0.783 mV at worst over nine more inputs and
+corners.
+
+5.7 convert runs stopped on their time step
+-------------------------------------------
+
+In the CI run of this release four of the 48 convert runs stopped on a
+time step at xtrtol=5 (fast_hot at -0.0932617 and +0.0942383 V, typ at
++0.2817383 and +0.4067383 V), at 0.2 to 1.4 us, where two such stops had
+been seen in all earlier runs (section 3.9).  The command made each once
+more with xtrtol=1, as it does for any stop, and all four gave their
+figures.  The cause is not found.  The new phases block's edges are the
+likely change, since the stops came with it, and the retries cost about
+6 CPU minutes of that run.

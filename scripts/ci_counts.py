@@ -3,8 +3,11 @@
 # ==============================================================================
 """Reads the ngspice runs of a sign-off's output folder and prints, per
 bench, the runs, the analysis time and Newton iterations that each deck's
-rusage line reported, and the MOSFET instances of one run's circuit.  The
-iteration and instance counts do not move with the host."""
+rusage line reported, and the MOSFET instances of its largest circuit.
+ngspice's analysis time is elapsed, not CPU, time, so it grows when the
+host's cores are shared.  A convert attempt that stopped on its time step
+quits before its rusage line and is not counted.  The iteration and
+instance counts do not move with the host."""
 
 import re
 import sys
@@ -140,7 +143,7 @@ def main(argv):
     except CountError as error:
         print(f"ci_counts: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':<18}{'runs':>6}{'analysis s':>12}{'iterations':>12}{'MOSFETs':>9}")
+    print(f"{'bench':<18}{'runs':>6}{'elapsed s':>12}{'iterations':>12}{'MOSFETs':>9}")
     for bench in sorted(rows, key=lambda name: -rows[name]["seconds"]):
         row = rows[bench]
         print(f"{bench:<18}{row['runs']:>6}{row['seconds']:>12.0f}{row['iterations']:>12}{row['instances']:>9}")

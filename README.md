@@ -14,15 +14,20 @@ returns from an output to the source of the NMOS cascode on the same side,
 so no nulling resistor is needed.
 
 This release meets every row of the specification with margin for the
-drawn stage to come: the amplifier's first stage and its Cc are doubled at
-the same bandwidth and the bank's capacitors are 0.875 pF, which brings the
-model's noise to 193 uV and its SNDR with mismatch to 59.18 dB at worst in
-the sign-off of section 2, with the extracted amplifier, and the model
-follows the stage's measured residue curve. Every analog block is
+drawn stage to come: the model's noise is 192 uV and its SNDR with
+mismatch 59.19 dB at worst in the sign-off of section 2, with the
+extracted amplifier, and the model follows the stage's measured residue
+curve. Each cascode gate line takes its bias from a divider across a
+replica of the span that it splits, the amplifier's extraction is merged
+finger by finger, and the phases block holds 346 devices in place of 632,
+so CI takes 141 CPU minutes where it took 224. The input pair's and
+cascode's margins above saturation stay under their own 40 mV rows at
+1.08 V and 105 C, as section 2 gives. Every analog block is
 hand-written SPICE on the kit's devices, the clock phases are made by kit
-standard cells, and the amplifier with its CMFB is drawn by one KLayout
-script from the kit's PCells. Every converter bench simulates Magic's
-extraction of that layout. The SystemVerilog controller sequences each
+standard cells and a drawn delay, and the amplifier with its CMFB is drawn
+by one KLayout script from the kit's PCells. Every converter bench
+simulates Magic's extraction of that layout with each device's fingers
+merged into one instance. The SystemVerilog controller sequences each
 conversion and applies the redundant-bit correction, runs in the converter
 bench through ngspice's d_cosim, and goes through the kit's stock OpenROAD
 flow. A Python model of errors and noise takes its parameters from block
@@ -41,7 +46,7 @@ runs at each corner and mismatch sample. The datasheet is
 ```
 
 The leaf blocks are `tgate`, `tgate_small`, `ota`, `bank`, `comparator`,
-`ladder`, `bias` and `phases` in `cells/`, and the controller is `rtl/controller.sv`.
+`ladder`, `bias`, `phases` and `delay` in `cells/`, and the controller is `rtl/controller.sv`.
 `stage` holds the amplifier, both banks, both comparators, the selector,
 the reset switches and the summing-node equalizer, and `chordcycle` joins
 the stage's break pairs with wires and adds the ladder, bias, phases and
@@ -57,9 +62,11 @@ inputs.
 
 The table below gives each row of the specification with the figure of
 the sign-off of this release (`signoff run signoff/chordcycle.toml`, run by
-`.ci/run` and recorded in the design review, section 7.4), which ended
-`SIGNOFF PASS`. The amplifier in every converter bench is Magic's
-extraction of `layout/ota.py`, and the other blocks are schematics with
+`.ci/run` on c250fbf and recorded in the design review, section 8.5), which
+ended `SIGNOFF OPEN`: every row of the specification is met, and only the
+two margin rows of the project's own, on the pending list, failed. The
+amplifier in every converter bench is Magic's extraction of
+`layout/ota.py` with each device's fingers merged, and the other blocks are schematics with
 junction areas and estimated wire loads. The command labels such rows "on
 the schematic", since not every block is drawn. The model's rows come from
 the Python model with its parameters from block runs at the same corner
@@ -68,18 +75,18 @@ and sample, and the noise is an estimate from .noise plus kT/C. The
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
-| Amplifier DC differential gain, extracted | at least 70 dB | 73.1 dB | slow_cold, 105 C | met |
-| Amplifier DC differential gain, stretch, extracted | at least 78 dB | 73.1 dB | slow_cold, 105 C | missed, pending |
-| Differential-mode loop phase margin, extracted | at least 60 deg | 62.1 deg | fast_hot, 105 C | met |
-| Common-mode loop phase margin, worse loop, extracted | at least 50 deg | 53.9 deg | slow_cold, -20 C | met |
-| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | 0.105 mV | slow_cold, 105 C | met |
-| Output common-mode error 5 us after the supply ramp, extracted | at most 10 mV | 8.9 mV | slow_cold, 105 C | met |
+| Amplifier DC differential gain, extracted | at least 70 dB | 72.9 dB | slow_cold, 105 C | met |
+| Amplifier DC differential gain, stretch, extracted | at least 78 dB | 72.9 dB | slow_cold, 105 C | missed, pending |
+| Differential-mode loop phase margin, extracted | at least 60 deg | 62.4 deg | fast_hot, 105 C | met |
+| Common-mode loop phase margin, worse loop, extracted | at least 50 deg | 54.5 deg | slow_cold, -20 C | met |
+| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | 0.104 mV | slow_cold, 105 C | met |
+| Output common-mode error 5 us after the supply ramp, extracted | at most 10 mV | 7.3 mV | slow_cold, 105 C | met |
 | Sixteen DC inputs, typical corner, with the controller | at most 4 LSB | 1 LSB | typ, 0.3442383 V | met |
 | Sixteen DC inputs, every corner, with the controller | at most 4 LSB | 1 LSB | typ, 0.3442383 V | met |
-| Supply power while converting | at most 2.0 mW | 0.629 mW | typ | met |
-| SNDR on the model, -1 dBFS, with mismatch | at least 56 dB | 59.18 dB | fast_hot, sample 7 | met |
-| SNDR on the model, stretch | at least 59 dB | 59.18 dB | fast_hot, sample 7 | met |
-| Input-referred noise on the model, estimate | at most 300 uV | 192.8 uV | fast_hot | met |
+| Supply power while converting | at most 2.0 mW | 0.641 mW | typ | met |
+| SNDR on the model, -1 dBFS, with mismatch | at least 56 dB | 59.19 dB | fast_hot, sample 4 | met |
+| SNDR on the model, stretch | at least 59 dB | 59.19 dB | fast_hot, sample 4 | met |
+| Input-referred noise on the model, estimate | at most 300 uV | 191.8 uV | fast_hot | met |
 | Model against transistor codes | at most 2 LSB | 1 LSB | typ, 0.2817383 V | met |
 | Controller bench mismatches | 0 | 0 | 146 cases | met |
 | Controller outputs unknown after reset | 0 | 0 | | met |
@@ -98,12 +105,14 @@ configuration, with limits from the error budget.
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
-| Amplifier alone with its CMFB, DC gain, extracted | at least 70 dB | 73.5 dB | slow_cold, 105 C | met |
-| Residue error at the sampling instant, sixteen inputs | at most 0.85 mV | 0.81 mV | typ, -0.4682617 V | met |
+| Amplifier alone with its CMFB, DC gain, extracted | at least 70 dB | 73.2 dB | slow_cold, 105 C | met |
+| Residue error at the sampling instant, sixteen inputs | at most 0.85 mV | 0.78 mV | typ, 0.4067383 V | met |
 | Comparator trip point, +125 mV, three sigma of 15 samples | within 45 mV | 34.9 mV | slow_cold | met |
 | Comparator trip point, -125 mV, three sigma of 15 samples | within 45 mV | -39.2 mV | slow_cold | met |
-| Amplifier input-referred offset, three sigma of 20 samples | within 10 mV | 4.1 mV | slow_cold | met |
-| Cs/Cf ratio error, sigma of 10 samples | at most 0.0775 % | 0.043 % | slow_cold | met |
+| Amplifier input-referred offset, three sigma of 20 samples | within 10 mV | -5.4 mV | fast_hot | met |
+| Cs/Cf ratio error, sigma of 10 samples | at most 0.0775 % | 0.053 % | slow_cold | met |
+| Input pair's Vds above saturation in the stage, extracted | at least 40 mV | 13.3 mV | slow_cold, 105 C | missed, pending |
+| NMOS cascode's Vds above saturation in the stage, extracted | at least 40 mV | 10.7 mV | slow_cold, 105 C | missed, pending |
 
 ## 3. Use
 
@@ -132,7 +141,8 @@ review:
 
 | Target | What it runs |
 |---|---|
-| `make layout` | draws `build/gds/ota.gds` and measures LU.b and the wide-metal spacing rules on it (also the first step of `make test`) |
+| `make layout` | draws `build/gds/ota.gds`, measures LU.b and the wide-metal spacing rules on it, extracts it with Magic and merges each device's fingers into `build/extracted/ota_merged.spice`, the netlist that every bench simulates (also the first step of `make test`) |
+| `make drawing` | the drawing and the rule measurement alone |
 | `make layout-plot` | the layout plot `doc/plots/ota_layout.png` |
 | `make controller` | compiles the controller for d_cosim (also a step of `make test`) |
 | `make controller-bench` | the controller's self-checking bench and reset test in Icarus |
@@ -145,6 +155,8 @@ review:
 | `make overrange` | conversions at -0.6 V and +0.6 V, which must give codes 0 and 1023 |
 | `make noise-contributors` | the held residue's noise at fast_hot on the schematic, ranked by silencing one group of devices at a time |
 | `make budget` | the error and noise budget table, from this release's measured inputs in `budget/measured.toml` |
+| `make phases` | the phases block's edges and non-overlaps against its loads at the three corners and both temperature ends |
+| `make counts` | runs, analysis time, Newton iterations and MOSFET instances per bench of the last converter sign-off |
 
 ## 4. Layout of the repository
 
@@ -152,12 +164,12 @@ review:
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | the amplifier's layout script, its rule script and its plot script |
-| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, residue_curve, tracking, ota_gain, ron |
+| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, residue_curve, tracking, ota_gain, phases, ron |
 | `model/` | the Python model, its command bench, the convert bench that runs it beside the transistors, the records and the stage's measured residue curve |
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | the controller's OpenROAD flow script and its constraints |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `budget/` | the error budget in Python and its measured inputs |
 | `tests/` | pytest tests, the controller's Icarus benches and their runner, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `scripts/` | the phases netlist writer, the controller's case writer, the residue curve writer, the converter error fit, the noise ranking and the Ron plot |
+| `scripts/` | the phases netlist writer, the extraction's finger merge, the controller's case writer, the residue curve writer, the converter error fit, the noise ranking, the Ron plot and the CI counts |
 | `doc/` | datasheet, design review, design failures and plots |
