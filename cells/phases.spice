@@ -17,9 +17,9 @@ Xtrack_inverter    track_n track vddd vss                                       
 * Each main phase follows its clock's drawn delay, is gated by the other phase's net itself and
 * leaves the block as phase1 or phase2, so the gap holds at every load of both. The delay holds
 * each main phase about 3 ns past its clock, which sets the strobe width, and its rising edge
-* starts the phase about 0.5 ns after the clock: the gap is the clocks' 4 ns less the hold plus
-* that rising edge. A bank closes the loop and drives its DAC only while both its main phase and
-* the delayed copy are high, so the equalizer is open before the loop closes.
+* starts the phase about 1 ns after the clock: the gap is the clocks' 4 ns less the hold plus that
+* rising edge. A bank closes the loop and drives its DAC only while both its main phase and the
+* delayed copy are high, so the equalizer is open before the loop closes.
 Xclk1_delay        clk1_slow clk1 vddd vss                                        delay                 $ drawn, falls about 2.5 ns late
 Xclk1_settle       clk1_late clk1_slow vddd vss                                   sg13g2_buf_2          $ sharp edges ahead of the main gate
 Xmain1_gate        main1 main2 clk1_late vddd vss                                 sg13g2_nor2b_2        $ cross-coupled pair

@@ -40,7 +40,7 @@ section("Main and early phases", main,
         "Each main phase follows its clock's drawn delay, is gated by the other phase's net itself and "
         "leaves the block as phase1 or phase2, so the gap holds at every load of both. The delay holds "
         "each main phase about 3 ns past its clock, which sets the strobe width, and its rising edge "
-        "starts the phase about 0.5 ns after the clock: the gap is the clocks' 4 ns less the hold plus "
+        "starts the phase about 1 ns after the clock: the gap is the clocks' 4 ns less the hold plus "
         "that rising edge. A bank closes the loop and drives its DAC only while both its main phase and "
         "the delayed copy are high, so the equalizer is open before the loop closes.")
 
