@@ -2,12 +2,13 @@
 * delay.spice : drawn delay, slow falling edge, short rising edge
 * ==============================================================================
 * A long-channel PMOS charges the slow node through a MIM capacitor and the
-* restoring inverter's gate, so the output falls about 2.8 ns after the
-* input at typ.  The NMOS discharges the same node in about 0.4 ns, a little
-* longer than the kit's dlygate4sd3 at every corner.  Half the slow node's
-* load is the MIM capacitor and half the long restoring gates: the MIM
-* alone tracked the kit's delay cells too slow at ss and wcs, the gates
-* alone too fast.
+* restoring inverter's gate, so the output falls well after the input: the
+* main phase that it times falls 2.75 ns after its clock at typ and 1.9 to
+* 4.4 ns over the corners and temperature ends (make phases).  The NMOS
+* discharges the same node quickly, so the rising edge is short.  Half the
+* slow node's load is the MIM capacitor and half the long restoring gates:
+* the MIM alone tracked the kit's delay cells too slow at ss and wcs, the
+* gates alone too fast.
 
 .subckt delay out in vdd vss
 
