@@ -11,10 +11,25 @@
 * ------------------------------------------------------------------------------
 * Capacitors
 * ------------------------------------------------------------------------------
-XCSP top_p cs_p cap_cmim w=22.9u l=22.9u  $ Cs, 0.875 pF, kT/C and matching
-XCFP top_p cf_p cap_cmim w=22.9u l=22.9u  $ Cf equal to Cs, gain of two
-XCSN top_n cs_n cap_cmim w=22.9u l=22.9u  $ matched
-XCFN top_n cf_n cap_cmim w=22.9u l=22.9u  $ matched
+* Each capacitor is four units of 218.75 fF, repeated so that every unit
+* takes its own mismatch draw.  12.02 um a side gives 218.7 fF on the kit's
+* 1.5 fF/um2 and 40 aF/um of edge.
+XCSP1 top_p cs_p cap_cmim w=12.02u l=12.02u  $ Cs p, 0.875 pF, kT/C and matching
+XCSP2 top_p cs_p cap_cmim w=12.02u l=12.02u
+XCSP3 top_p cs_p cap_cmim w=12.02u l=12.02u
+XCSP4 top_p cs_p cap_cmim w=12.02u l=12.02u
+XCFP1 top_p cf_p cap_cmim w=12.02u l=12.02u  $ Cf p, equal to Cs, gain of two
+XCFP2 top_p cf_p cap_cmim w=12.02u l=12.02u
+XCFP3 top_p cf_p cap_cmim w=12.02u l=12.02u
+XCFP4 top_p cf_p cap_cmim w=12.02u l=12.02u
+XCSN1 top_n cs_n cap_cmim w=12.02u l=12.02u  $ Cs n
+XCSN2 top_n cs_n cap_cmim w=12.02u l=12.02u
+XCSN3 top_n cs_n cap_cmim w=12.02u l=12.02u
+XCSN4 top_n cs_n cap_cmim w=12.02u l=12.02u
+XCFN1 top_n cf_n cap_cmim w=12.02u l=12.02u  $ Cf n
+XCFN2 top_n cf_n cap_cmim w=12.02u l=12.02u
+XCFN3 top_n cf_n cap_cmim w=12.02u l=12.02u
+XCFN4 top_n cf_n cap_cmim w=12.02u l=12.02u
 
 * ------------------------------------------------------------------------------
 * Top-plate switches
@@ -46,13 +61,4 @@ XD4 cs_n vrefp dacn vddd vss tgate
 XD5 cs_p vcm   dacz vddd vss tgate
 XD6 cs_n vcm   dacz vddd vss tgate
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XW1 top_p vss cparasitic c=15f
-XW2 top_n vss cparasitic c=15f
-XW3 cs_p  vss cparasitic c=15f
-XW4 cs_n  vss cparasitic c=15f
-XW5 cf_p  vss cparasitic c=10f
-XW6 cf_n  vss cparasitic c=10f
 .ends bank

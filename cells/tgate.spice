@@ -20,5 +20,4 @@ XMP  a disable b vdd sg13_lv_pmos w=28u  l=0.3u  ng=8  as=6.37p ad=5.32p ps=38.6
 XIN  disable enable vss vss sg13_lv_nmos w=1u  l=0.13u ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 90 fF PMOS gate
 XIP  disable enable vdd vdd sg13_lv_pmos w=2u  l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ balanced edges
 
-XWD  disable vss cparasitic c=3f
 .ends tgate
