@@ -48,21 +48,26 @@ controller-bench:
 # Layout
 # ------------------------------------------------------------------------------
 
-# The amplifier is drawn afresh each time, then the latch-up and wide-metal
-# rules are measured on it.  Magic's extraction is merged finger by finger
-# into the netlist that the benches simulate.  With its extracted key set,
-# signoff extract writes that merged netlist in place of Magic's, so Magic's
-# comes through a copy of the configuration without the key.  The planted
-# LVS fault builds the drawing alone, since the extraction's own match
-# refuses its layout.
+# The amplifier and the bank are drawn afresh each time, then the latch-up
+# and wide-metal rules are measured on them.  Magic's extraction is merged
+# finger by finger into the netlist that the benches simulate.  With its
+# extracted key set, signoff extract writes that merged netlist in place of
+# Magic's, so Magic's comes through a copy of the configuration without the
+# key.  The planted LVS fault builds the drawing alone, since the
+# extraction's own match refuses its layout.
 layout: drawing
 	sed '/^extracted *=/d' signoff/ota.toml > build/ota_magic.toml
 	$(SIGNOFF) extract build/ota_magic.toml ota
 	$(PYTHON) scripts/merge_extracted.py build/extracted/ota.spice build/extracted/ota_merged.spice
+	sed '/^extracted *=/d' signoff/bank.toml > build/bank_magic.toml
+	$(SIGNOFF) extract build/bank_magic.toml bank
+	$(PYTHON) scripts/merge_extracted.py build/extracted/bank.spice build/extracted/bank_merged.spice
 
 drawing:
 	$(KLAYOUT) -zz -r layout/ota.py
 	$(PYTHON) layout/rules.py build/gds/ota.gds ota
+	$(KLAYOUT) -zz -r layout/bank.py
+	$(PYTHON) layout/rules.py build/gds/bank.gds bank
 
 layout-plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_merge_extracted.py : tests of the merged amplifier extraction
+# test_merge_extracted.py : tests of the merged amplifier and bank extractions
 # ==============================================================================
 # The netlists come from make layout; a missing one fails.  The comparison
 # reads both netlists with its own small parser, not the merge script's.
@@ -209,6 +209,45 @@ def test_fringe_matches_the_kit(model, section, per_um):
 def test_no_multiplier(netlists):
     _, merged = netlists
     assert not [d for d in merged["mos"] if "m" in {key.lower() for key in d["params"]}]
+
+
+# ------------------------------------------------------------------------------
+# The bank's netlists
+# ------------------------------------------------------------------------------
+# Every MIM unit stays its own instance, dummies shorted to vss too.
+
+BANK_RAW    = ROOT / "build" / "extracted" / "bank.spice"
+BANK_MERGED = ROOT / "build" / "extracted" / "bank_merged.spice"
+
+
+@pytest.fixture(scope="module")
+def bank():
+    return read(BANK_RAW), read(BANK_MERGED)
+
+
+def test_bank_units_kept(bank):
+    raw, merged = bank
+    units = [line for line in merged["others"] if " cap_cmim " in f" {line} "]
+    schematic = (ROOT / "cells" / "bank.spice").read_text().count(" cap_cmim ")
+    assert Counter(merged["others"]) == Counter(raw["others"])
+    assert len([unit for unit in units if unit.split()[1:3] != ["vss", "vss"]]) == schematic
+
+
+def test_bank_capacitance_per_net(bank):
+    raw, merged = bank
+    raw_total, raw_pair = net_capacitance(raw["caps"])
+    merged_total, merged_pair = net_capacitance(merged["caps"])
+    assert set(raw_pair) == set(merged_pair)
+    differ = [net for net in raw_total if not close(raw_total[net], merged_total[net])]
+    assert not differ, f"total capacitance differs on {differ}"
+
+
+def test_bank_width_per_terminal_set(bank):
+    raw, merged = bank
+    raw_sets, merged_sets = terminal_sets(raw["mos"]), terminal_sets(merged["mos"])
+    assert set(raw_sets) == set(merged_sets)
+    assert all(close(raw_sets[key]["w"] * 1e6, merged_sets[key]["w"] * 1e6) for key in raw_sets)
+    assert len(merged["mos"]) == len(raw_sets) < len(raw["mos"])
 
 
 # ------------------------------------------------------------------------------
