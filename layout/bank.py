@@ -99,6 +99,7 @@ SLOT      = 7.90    # one gate and its inverter
 STRIP     = 0.68    # finger pitch at l = 0.3 um
 INVERTER  = 6.30    # inverter's left edge in its slot
 YP        = 4.60    # PMOS row above the NMOS row at 0
+TIE_Y     = -1.19   # Metal1 middle of the substrate tie
 Y_BAR     = 10.80   # Metal3 bars of the a sides
 Y_PAD     = 13.00   # top-plate stack's Metal5 pad
 Y_SEA     = 12.00   # foot of the vss sea
@@ -147,7 +148,7 @@ def label(name, text, x, y):
 # Array
 # ------------------------------------------------------------------------------
 # Units (row, column) of the 6 x 6 array, the inner 4 x 4 at 1 to 4.  Gap k
-# lies left of column k + 1 and under row k + 1, so gap 2 is the axis.
+# lies left of column k + 1 and above row k + 1, so gap 2 is the axis.
 
 def centre(row, column):
     return (column - 2.5) * PITCH, Y0 + (2.5 - row) * PITCH
@@ -161,6 +162,14 @@ def gap_y(k):
     return Y0 + (2 - k) * PITCH
 
 
+def database_box(x1, y1, x2, y2):
+    return pya.Box(*(round(value / layout.dbu) for value in (x1, y1, x2, y2)))
+
+
+def hole(x1, y1, x2, y2, margin):
+    holes.insert(database_box(x1 - margin, y1 - margin, x2 + margin, y2 + margin))
+
+
 holes = pya.Region()
 lines = {}          # net: [x of each bottom-plate line]
 half = SIDE / 2
@@ -170,8 +179,7 @@ for row in range(6):
         pcell("cmim", {"w": f"{SIDE}u", "l": f"{SIDE}u"}, x - half, y - half)
         if 1 <= row <= 4 and 1 <= column <= 4:
             net = UNIT[ARRAY[row - 1].split()[column - 1]][1]
-            hole = half + RIM + SLIT
-            holes.insert(pya.Box(*(round(v * 1000) for v in (x - hole, y - hole, x + hole, y + hole))))
+            hole(x - half, y - half, x + half, y + half, RIM + SLIT)
             # Bottom plate down its own line, mirrored on the n side
             line = x + OFFSET[row - 1] * (1 if column <= 2 else -1)
             for dy in (-1.0, 0.0, 1.0):
@@ -181,11 +189,10 @@ for row in range(6):
             lines.setdefault(net, []).append(line)
             continue
         # Dummy: top plate to the sea through a tab on its outer side
-        dx, dy = (0, 1) if row == 0 else (0, -1) if row == 5 else (-1, 0) if column == 0 else (1, 0)
-        edge = half + TAB
-        tx, ty = x + dx * (edge - 1.0), y + dy * (edge - 1.0)
-        wire("tm1", x + dx * (half - 1.0), y + dy * (half - 1.0), tx, ty, ROUTE)
-        square("tv1", x + dx * (half + 0.6 + TV1 / 2), y + dy * (half + 0.6 + TV1 / 2), TV1)
+        out_x, out_y = (0, 1) if row == 0 else (0, -1) if row == 5 else (-1, 0) if column == 0 else (1, 0)
+        inner, outer, via = half - 1.0, half + TAB - ROUTE / 2, half + 0.6 + TV1 / 2
+        wire("tm1", x + out_x * inner, y + out_y * inner, x + out_x * outer, y + out_y * outer, ROUTE)
+        square("tv1", x + out_x * via, y + out_y * via, TV1)
 
 # ------------------------------------------------------------------------------
 # Top plates
@@ -195,30 +202,34 @@ for row in range(6):
 # passes under top_p on Metal4 beneath the sea.  Every route runs past as
 # many Cs as Cf units of its own side, so both couplings stay equal.
 
-HUBS = {"top_p": [(1, 1), (3, 3)], "top_n": [(3, 1), (1, 3)]}
-for net, places in HUBS.items():
-    for gx, gy in places:
-        box("tm1", gap_x(gx) - HUB, gap_y(gy) - HUB, gap_x(gx) + HUB, gap_y(gy) + HUB)
+#  hub at gaps   net
+HUBS = [((1, 1), "top_p"), ((3, 3), "top_p"), ((3, 1), "top_n"), ((1, 3), "top_n")]
+#  from     to       net
+ROUTES = [
+    ((1, 1), (2, 1), "top_p"),   # upper left quadrant
+    ((2, 0), (2, 4), "top_p"),   # axis, all four rows
+    ((2, 3), (3, 3), "top_p"),   # lower right quadrant
+    ((3, 1), (3, 2), "top_n"),   # upper right quadrant
+    ((1, 2), (1, 3), "top_n"),   # lower left quadrant
+]
+for (column, row), net in HUBS:
+    box("tm1", gap_x(column) - HUB, gap_y(row) - HUB, gap_x(column) + HUB, gap_y(row) + HUB)
+for (column, row), (to_column, to_row), net in ROUTES:
+    wire("tm1", gap_x(column), gap_y(row), gap_x(to_column), gap_y(to_row), ROUTE)
 
-g, h = gap_x, gap_y
-wire("tm1", g(1), h(1), g(2), h(1), ROUTE)           # top_p, upper left quadrant
-wire("tm1", g(2), h(0), g(2), h(4), ROUTE)           # top_p, axis
-wire("tm1", g(2), h(3), g(3), h(3), ROUTE)           # top_p, lower right quadrant
-wire("tm1", g(3), h(1), g(3), h(2), ROUTE)           # top_n, upper right quadrant
-wire("tm1", g(1), h(2), g(1), h(3), ROUTE)           # top_n, lower left quadrant
+# top_n across the middle row gap, under the axis between its two pads
 CROSS = ROUTE / 2 + 1.70                              # top_n's end beside top_p, TM1.b
 for sign in (-1, 1):
-    box("tm1", sign * CROSS, Y0 - ROUTE / 2, sign * (g(4) + ROUTE / 2), Y0 + ROUTE / 2)
+    box("tm1", sign * CROSS, Y0 - ROUTE / 2, sign * (gap_x(4) + ROUTE / 2), Y0 + ROUTE / 2)
     via = sign * (CROSS + TV1 / 2 + 0.42)
     square("tv1", via, Y0, TV1)
     box("m5", sign * (CROSS + 0.11), Y0 - 0.31, via + sign * 0.31, Y0 + 0.31)
     square("v4", sign * (CROSS + 0.31), Y0, VIA)
-    holes.insert(pya.Box(*(round(v * 1000) for v in (
-        min(sign * (CROSS + 0.11), via + sign * 0.31) - SLIT, Y0 - 0.31 - SLIT,
-        max(sign * (CROSS + 0.11), via + sign * 0.31) + SLIT, Y0 + 0.31 + SLIT))))
+    hole(min(sign * (CROSS + 0.11), via + sign * 0.31), Y0 - 0.31,
+         max(sign * (CROSS + 0.11), via + sign * 0.31), Y0 + 0.31, SLIT)
 wire("m4", -(CROSS + 0.31), Y0, CROSS + 0.31, Y0, 0.6)   # top_n under the axis
-label("tm1_text", "top_p", g(2), h(1))
-label("tm1_text", "top_n", g(3), h(2) + 0.5 * PITCH)
+label("tm1_text", "top_p", gap_x(2), gap_y(1))
+label("tm1_text", "top_n", gap_x(3), gap_y(2) + 0.5 * PITCH)
 
 # ------------------------------------------------------------------------------
 # Switch row
@@ -229,7 +240,7 @@ label("tm1_text", "top_n", g(3), h(2) + 0.5 * PITCH)
 # the a side and rise, odd strips the b side and fall.
 
 strip = [0.15 + STRIP * i for i in range(9)]
-rises = {}          # (net, side): [x] of a-side lines
+rises = {}          # (net, mirrored): [x] of a-side lines
 falls = {}          # net: [x] of b-side lines and enable risers
 track_y = {}
 for index, names in enumerate(LOWER):
@@ -299,7 +310,7 @@ for k, name in enumerate(ROW_N):
 
 # Ties and well
 END = 0.5 + len(ROW_P) * SLOT
-pcell("ptap1", {"w": f"{2 * END + 3:.2f}u", "l": "0.78u"}, -END - 1.5, -1.58)
+pcell("ptap1", {"w": f"{2 * END + 3:.2f}u", "l": "0.78u"}, -END - 1.5, TIE_Y - 0.39)
 pcell("ntap1", {"w": f"{2 * END + 1:.2f}u", "l": "1u"}, -END - 0.5, YP + 4.3)
 box("nwell", -END - 1.0, YP - 0.51, END + 1.0, YP + 5.6)
 box("m1", -END, YP + 4.4, -END + 1.0, YP + 5.2)
@@ -326,8 +337,7 @@ for (net, mirrored), places in rises.items():
         square("v4", middle, Y_PAD - 0.4, VIA)
         box("m5", middle - 0.7, Y_PAD - 0.7, middle + 0.7, Y_PAD + 1.0)
         square("tv1", middle, Y_PAD + 0.5, TV1)
-        holes.insert(pya.Box(*(round(v * 1000) for v in (
-            middle - 0.7 - SLIT, Y_PAD - 0.7 - SLIT, middle + 0.7 + SLIT, Y_PAD + 1.0 + SLIT))))
+        hole(middle - 0.7, Y_PAD - 0.7, middle + 0.7, Y_PAD + 1.0, SLIT)
         wire("tm1", middle, Y_PAD + 0.5, middle, Y_JOG, ROUTE)
         wire("tm1", middle, Y_JOG, exit_x, Y_JOG, ROUTE)
         wire("tm1", exit_x, Y_JOG, exit_x, gap_y(3), ROUTE)
@@ -346,18 +356,13 @@ for (net, mirrored), places in rises.items():
 # of the row join it to the substrate ties and the vss track.
 
 edge = 3 * PITCH - GAP / 2 + RIM + 1.5
-sea = pya.Region(pya.Box(*(round(v * 1000) for v in (-END - 2.0, Y_SEA, END + 2.0, Y0 + edge)))) - holes
-top.shapes(layer["m5"]).insert(sea)
+top.shapes(layer["m5"]).insert(pya.Region(database_box(-END - 2.0, Y_SEA, END + 2.0, Y0 + edge)) - holes)
 for sign in (-1, 1):
     x = sign * (END + 0.9)
-    for y in (-1.19, track_y["vss"]):
-        box("m1" if y > -2 else "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        if y > -2:
-            square("v1", x, y, VIA)
-            box("m2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-            square("v2", x, y, VIA)
-            box("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        square("v3", x, y, VIA)
+    for metal, via in (("m1", "v1"), ("m2", "v2"), ("m3", "v3")):
+        square(metal, x, TIE_Y, 0.5)
+        square(via, x, TIE_Y, VIA)
+    square("v3", x, track_y["vss"], VIA)
     wire("m4", x, track_y["vss"], x, Y_SEA + 0.5, 0.6)
     square("v4", x, Y_SEA + 0.5, VIA)
 falls["vss"] = [-(END + 0.9), END + 0.9]
