@@ -70,7 +70,8 @@ drawing:
 	$(PYTHON) layout/rules.py build/gds/bank.gds bank
 
 layout-plot: layout
-	$(KLAYOUT) -zz -r layout/plot.py
+	PLOT_GDS=build/gds/ota.gds PLOT_PNG=doc/plots/ota_layout.png $(KLAYOUT) -zz -r layout/plot.py
+	PLOT_GDS=build/gds/bank.gds PLOT_PNG=doc/plots/bank_layout.png $(KLAYOUT) -zz -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Controller

@@ -1,15 +1,17 @@
 # ==============================================================================
-# plot.py : picture of the drawn amplifier for the documents
+# plot.py : picture of a drawn block for the documents
 # ==============================================================================
-# Run from the project's root after layout/ota.py:
+# Run from the project's root after the block's layout script:
+#   PLOT_GDS=build/gds/bank.gds PLOT_PNG=doc/plots/bank_layout.png \
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 import os
 
 import pya
 
-SOURCE = os.environ.get("OTA_GDS", "build/gds/ota.gds")
-OUTPUT = os.environ.get("OTA_PNG", "doc/plots/ota_layout.png")
+SOURCE = os.environ.get("PLOT_GDS", "build/gds/ota.gds")
+OUTPUT = os.environ.get("PLOT_PNG", "doc/plots/ota_layout.png")
+HEIGHT = 1000      # pixels, the width follows the cell
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Layers shown, bottom first
@@ -28,5 +30,6 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(OUTPUT, 700, 1000)
+box = view.active_cellview().cell.dbbox()
+view.save_image(OUTPUT, round(HEIGHT * box.width() / box.height()), HEIGHT)
 print(f"plot written to {OUTPUT}")
