@@ -34,6 +34,7 @@ SOURCES = (
     "cells/ota.spice",
     "layout/ota.py",
     "cells/bank.spice",
+    "layout/bank.py",
     "cells/tgate.spice",
     "cells/tgate_small.spice",
     "cells/comparator.spice",
