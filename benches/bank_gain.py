@@ -7,6 +7,7 @@ extracted layout, and once with the bank's schematic in their place.  The
 amplifier closes the loop in both, on its own extraction.  The layout's
 share of the stage gain error is the difference of the two gains."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -20,6 +21,12 @@ from model.raw import RawError, read_figures     # noqa: E402
 FIGURES = ["gain", "gain_error_pct"]
 STAGE   = f".include {ROOT}/cells/stage.spice"
 
+# The stage's blocks that are not drawn yet come in as schematics, as the
+# bias and the ladder do in ota_gain.  The extracted bank holds its own
+# switches, so tgate serves the stage's hold and selector switches.
+OTHERS = ["tgate", "tgate_small", "comparator", "ladder", "bias"]
+CELLS  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
 # A difference of 0.01 % wants a finer tolerance than stage_gain's own 1e-3,
 # which moved its ratio error by 0.002 %.
 TOLERANCE = (".option klu reltol=1e-3", ".option klu reltol=1e-4")
@@ -30,6 +37,11 @@ def renamed(text, old, new):
     text = re.sub(rf"^(\.subckt\s+){old}\b", rf"\g<1>{new}", text, flags=re.M | re.I)
     text = re.sub(rf"^(\.ends\s+){old}\b", rf"\g<1>{new}", text, flags=re.M | re.I)
     return re.sub(rf"(^X\S*\s.*\s){old}\s*$", rf"\g<1>{new}", text, flags=re.M)
+
+
+def others():
+    """The comparator's latch takes the kit's nor2 cell."""
+    return "\n".join([f".include {CELLS}"] + [f".include {ROOT}/cells/{name}.spice" for name in OTHERS])
 
 
 def schematic_stage(work):
@@ -47,8 +59,9 @@ def schematic_stage(work):
 def gains():
     folder = blocks.environment()[2]
     results = {}
-    for name, edits in (("extracted", [TOLERANCE]),
-                        ("schematic", [TOLERANCE, (STAGE, schematic_stage(folder / "schematic"))])):
+    stages = {"extracted": STAGE, "schematic": schematic_stage(folder / "schematic")}
+    for name, stage in stages.items():
+        edits = [TOLERANCE, (STAGE, others() + "\n" + stage)]
         work = folder / name
         output = blocks.simulate("stage_gain", work, edits=edits)
         try:
