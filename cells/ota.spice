@@ -36,8 +36,8 @@ XM6P  outp x1p        vdd  vdd sg13_lv_pmos w=120u l=0.35u ng=24 as=24.3p ad=22.
 XM6N  outn x1n        vdd  vdd sg13_lv_pmos w=120u l=0.35u ng=24 as=24.3p ad=22.8p ps=140u pd=129u $ matched
 XM8P  outp gate_out   vss  vss sg13_lv_nmos w=96u l=2u    ng=24 as=19.4p ad=18.2p ps=114u pd=105u  $ 120 uA, long for second-stage gain
 XM8N  outn gate_out   vss  vss sg13_lv_nmos w=96u l=2u    ng=24 as=19.4p ad=18.2p ps=114u pd=105u  $ twelve sink-diode units
-XCCP  s1p  outp       cap_cmim w=31.3u l=31.3u                                                    $ 1.6 pF, twice gm1 at 80 MHz GBW
-XCCN  s1n  outn       cap_cmim w=31.3u l=31.3u                                                    $ matched
+XCCP  s1p  outp       cap_cmim w=36.7u l=36.7u                                                    $ 2.2 pF, pole pair over 4 times the crossover
+XCCN  s1n  outn       cap_cmim w=36.7u l=36.7u                                                    $ matched
 
 * ------------------------------------------------------------------------------
 * Output CMFB, sense and refresh capacitors

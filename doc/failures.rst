@@ -770,3 +770,56 @@ more with xtrtol=1, as it does for any stop, and all four gave their
 figures.  The cause is not found.  The new phases block's edges are the
 likely change, since the stops came with it, and the retries cost about
 6 CPU minutes of that run.
+
+6. Failures met with the drawn bank
+===================================
+
+Each entry below was met once the bank's capacitors grew to four 218.75 fF
+units each.  Each gives the run's source and corner.
+
+6.1 Pole pair with 0.875 pF capacitors
+--------------------------------------
+
+With 0.875 pF capacitors the second-stage pole pair sat at 3.22 times the
+loop crossover at fast_hot and 105 C on the extracted amplifier, with a
+differential margin of 60.93 degrees against the 60-degree row.  The design
+plan asks for 4 times.  On the schematic amplifier the same case gave 3.46
+times and 64.76 degrees, the worst of the six corner and temperature cases.
+Three attempts were made, each run on amp_loop and settle at the three
+corners and both temperatures, on the schematic amplifier and the
+schematic bank.
+
+1. Miller capacitors of 2.0 pF in place of 1.6 pF (35 um sides).  At
+   fast_hot and 105 C the crossover fell from 44.6 to 36.6 MHz while the
+   pair moved from 154 to 152 MHz, so the ratio rose to 4.16 and the margin
+   to 71.3 degrees, 4.19 and 71.0 degrees at -20 C.  The gain moved by
+   under 0.02 dB, the common-mode margin rose to 59.9 degrees at slow_cold
+   and -20 C, and settle gave 0.060 mV at slow_cold and 105 C against
+   0.045 mV.  On the extracted amplifier the ratio was 3.81 at fast_hot and
+   105 C, still short of 4.  Not kept.
+2. The second stage at 1.25 times, the drivers at 150 um and the sinks at
+   120 um in 30 fingers each, with the output CMFB's capacitors at 300 fF.
+   This adds 60 uA of supply current.  The pair rose only from 154 to
+   161 MHz at fast_hot and 105 C, since the drivers' gate and drain
+   capacitance grows with their gm, and the ratio to 3.61 with 66.9
+   degrees.  The common-mode margin fell from 57.4 to 55.2 degrees at
+   slow_cold and -20 C.  Not kept.
+3. Miller capacitors of 2.2 pF (36.7 um sides).  At fast_hot and 105 C the
+   ratio rose to 4.53 and the margin to 73.6 degrees on the schematic, and
+   to 4.13 and 70.6 degrees on the extracted amplifier (4.19 and 70.5
+   degrees at -20 C).  The gain moved by at most 0.03 dB, and the extracted
+   amplifier's common-mode margin is 57.0 degrees at slow_cold and -20 C.
+   settle gave 0.073 mV at slow_cold and 105 C on the schematic, and
+   0.157 mV on the extracted amplifier against 0.104 mV with 1.6 pF.  The
+   design keeps this attempt.
+
+The pair stays near 150 MHz at 105 C whatever the Miller capacitors, so
+the ratio is bought with a crossover about 25 % lower and a slower
+residue, which settle still holds to a third of its 0.5 mV row.  The
+larger capacitors also lower the held residue's kT over beta Cc noise.
+settle stopped on a time step of 2.5e-21 s at vrefp in some cases, as in
+5.5 and 5.7.  With 1.6 pF the extracted amplifier stopped at typ and at
+fast_hot, both at -20 C, and with 2.2 pF at fast_hot and -20 C.  On the
+schematic the second attempt stopped at fast_hot and -20 C and the third
+at typ and -20 C.  Each such case ran through in another attempt, so the
+stops follow small changes of the netlist rather than a settling fault.

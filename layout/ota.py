@@ -37,7 +37,7 @@ SIZE = {
     "preset_p":    ("pmos", 2.0,   0.13,  1,  1),   # mobility ratio
     "inverter_n":  ("nmos", 0.5,   0.13,  1,  1),   # local inverter
     "inverter_p":  ("pmos", 1.0,   0.13,  1,  1),   # balanced edges
-    "miller":      ("cmim", 31.3,  31.3),            # 1.6 pF
+    "miller":      ("cmim", 36.7,  36.7),            # 2.2 pF
     "sense_out":   ("cmim", 11.6,  11.6),            # 240 fF
     "sense_first": ("cmim", 10.2,  10.2),            # 200 fF
 }
