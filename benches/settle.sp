@@ -25,6 +25,12 @@ settle : full-scale residue step of the converter
 * 0.02 mV against 1e-4 (design review, section 5).
 .option method=gear reltol=1e-3 klu
 
+* With the drawn bank the transient stopped on a time step of 2.5e-21 s at
+* vrefp or vrefn at two of the six cases.  With XSPICE devices present
+* ngspice lowers trtol to 1 unless xtrtol is set, so the control section
+* sets xtrtol to the same 5 as convert, and all six ran through.
+.option trtol=5
+
 .param vin_cm     = 0.6
 .param vin_step   = 0.485
 .param h11        = 1100n
@@ -80,6 +86,7 @@ XDUT vinp vinn vrefp vrefn iref clk1 clk2 track rst hi lo vdd vddd 0 chordcycle
 
 .control
 set num_threads=1
+set xtrtol=5
 save v(xdut.outp) v(xdut.outn) v(clk2) v(xdut.a_amplify) v(xdut.b_topvcm) v(vddd)
 * A 2 ns step ceiling in place of 0.5 ns moved the errors by 0.002 mV at
 * slow_cold and -20 C and saves about a quarter of the run.
