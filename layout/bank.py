@@ -10,7 +10,9 @@
 # Bottom plates leave on Metal4 under their own column to Metal3 buses under
 # the lowest dummy row.  Each gate's a side rises on Metal2 to a Metal3 bar
 # shared by the gates of one capacitor net, its b side and enable fall to
-# the Metal3 tracks of the channel below the row.
+# the Metal3 tracks of the channel below the row.  Above each top-plate bar
+# a shielded capacitor to the other side's summing node neutralizes the
+# amplify switch.
 
 import os
 
@@ -355,32 +357,31 @@ for (net, mirrored), places in rises.items():
 # through its interleaved strips and risers, which turns the equalizer's
 # reset into a gain error.  An equal drawn capacitor from each top plate to
 # the other side's summing node cancels it.  Each one stands on its side's
-# top-plate bar under the sea: a top-plate plate on Metal3, grown from the
-# bar, inside a summing-node hood of Metal2 and Metal4 plates and a Metal3
-# wall and lid, so the top plate adds coupling to nothing but that summing
-# node.  The summing node rises on Metal4 from its axis gate and crosses the
-# axis on Metal3, sum_n the lower.  The plate's height sets the value.
-NEUTRAL_INNER  = 3.00    # top-plate plate, edge nearest the axis
+# top-plate bar under the sea: a Metal3 tongue grown from the bar, inside a
+# summing-node hood of Metal2 and Metal4 plates and a Metal3 wall and lid,
+# so the top plate adds coupling to nothing but that summing node.  The
+# summing node rises on Metal4 from its axis gate and crosses the axis on
+# Metal3, sum_n the lower.  The tongue's height sets the value.
+NEUTRAL_INNER  = 3.00    # tongue edge nearest the axis
 NEUTRAL_OUTER  = 6.40
-NEUTRAL_HEIGHT = 4.40    # above the bar, tuned to the switch's coupling
-OVERHANG       = 0.30    # summing-node plates beyond the top-plate plate
-NEUTRAL_STACK  = 2.40    # summing node's via stack between its plates
+NEUTRAL_HEIGHT = 4.40    # tongue above the bar, tuned to the switch's coupling
+OVERHANG       = 0.30    # hood beyond the tongue
+NEUTRAL_STACK  = 2.40    # hood's wall and via stack
 NEUTRAL_CROSS  = 14.00   # sum_n across the axis, sum_p one pitch higher
-NEUTRAL_TAP    = YP - 0.30
+NEUTRAL_TAP    = YP - 0.30   # summing node's tap on its riser
 
-y_plate_top = Y_BAR + 0.30 + NEUTRAL_HEIGHT
-y_floor     = Y_BAR + 0.45           # Metal2 clear of the a-side risers
+tongue_top = Y_BAR + 0.30 + NEUTRAL_HEIGHT
+lid        = tongue_top + 0.30 + WIRE
+floor      = Y_BAR + 0.45            # Metal2 clear of the a-side risers
 #          side  crossing
 for sign, level in ((1, 0), (-1, 1)):
-    x = {name: sign * value for name, value in (("inner", NEUTRAL_INNER), ("outer", NEUTRAL_OUTER),
-                                                ("stack", NEUTRAL_STACK))}
-    box("m3", x["inner"], Y_BAR, x["outer"], y_plate_top)
-    # Summing-node hood
-    lid = y_plate_top + 0.30 + WIRE
-    box("m2", x["stack"] - sign * OVERHANG, y_floor, x["outer"] + sign * OVERHANG, lid)
-    box("m4", x["stack"] - sign * OVERHANG, Y_BAR - 0.30, x["outer"] + sign * OVERHANG, lid)
-    box("m3", x["stack"] - sign * WIRE / 2, Y_BAR + 0.60, x["stack"] + sign * WIRE / 2, lid)
-    box("m3", x["stack"], lid - WIRE, x["outer"] + sign * OVERHANG, lid)
+    inner, outer, stack = (sign * value for value in (NEUTRAL_INNER, NEUTRAL_OUTER, NEUTRAL_STACK))
+    box("m3", inner, Y_BAR, outer, tongue_top)
+    # Hood
+    box("m2", stack - sign * OVERHANG, floor, outer + sign * OVERHANG, lid)
+    box("m4", stack - sign * OVERHANG, Y_BAR - 0.30, outer + sign * OVERHANG, lid)
+    box("m3", stack - sign * WIRE / 2, Y_BAR + 0.60, stack + sign * WIRE / 2, lid)
+    box("m3", stack, lid - WIRE, outer + sign * OVERHANG, lid)
     # Summing node from the far side's axis gate
     source = -sign * (0.5 + strip[1])
     y_cross = NEUTRAL_CROSS + level * (WIRE + 0.30)
@@ -391,9 +392,9 @@ for sign, level in ((1, 0), (-1, 1)):
     square("v3", source, NEUTRAL_TAP, VIA)
     wire("m4", source, NEUTRAL_TAP, source, y_cross, WIRE)
     square("v3", source, y_cross, VIA)
-    wire("m3", source, y_cross, x["stack"], y_cross, WIRE)
-    square("v2", x["stack"], y_cross, VIA)
-    square("v3", x["stack"], y_cross, VIA)
+    wire("m3", source, y_cross, stack, y_cross, WIRE)
+    square("v2", stack, y_cross, VIA)
+    square("v3", stack, y_cross, VIA)
 
 # ------------------------------------------------------------------------------
 # Sea
