@@ -10,7 +10,9 @@
 # Bottom plates leave on Metal4 under their own column to Metal3 buses under
 # the lowest dummy row.  Each gate's a side rises on Metal2 to a Metal3 bar
 # shared by the gates of one capacitor net, its b side and enable fall to
-# the Metal3 tracks of the channel below the row.
+# the Metal3 tracks of the channel below the row.  Above each top-plate bar
+# a shielded capacitor to the other side's summing node neutralizes the
+# amplify switch.
 
 import os
 
@@ -347,6 +349,52 @@ for (net, mirrored), places in rises.items():
     ends = lines[net] + [middle]
     wire("m3", min(ends), bus_y[net], max(ends), bus_y[net], BUS_WIDTH)
     label("m3_text", net, middle, bus_y[net])
+
+# ------------------------------------------------------------------------------
+# Neutralization
+# ------------------------------------------------------------------------------
+# The open amplify switch couples its top plate to its own summing node
+# through its interleaved strips and risers, which turns the equalizer's
+# reset into a gain error.  An equal drawn capacitor from each top plate to
+# the other side's summing node cancels it.  Each one stands on its side's
+# top-plate bar under the sea: a Metal3 tongue grown from the bar, inside a
+# summing-node hood of Metal2 and Metal4 plates and a Metal3 wall and lid,
+# so the top plate adds coupling to nothing but that summing node.  The
+# summing node rises on Metal4 from its axis gate and crosses the axis on
+# Metal3, sum_n the lower.  The tongue's height sets the value.
+NEUTRAL_INNER  = 3.00    # tongue edge nearest the axis
+NEUTRAL_OUTER  = 6.40
+NEUTRAL_HEIGHT = 4.40    # tongue above the bar, tuned to the switch's coupling
+OVERHANG       = 0.30    # hood beyond the tongue
+NEUTRAL_STACK  = 2.40    # hood's wall and via stack
+NEUTRAL_CROSS  = 14.00   # sum_n across the axis, sum_p one pitch higher
+NEUTRAL_TAP    = YP - 0.30   # summing node's tap on its riser
+
+tongue_top = Y_BAR + 0.30 + NEUTRAL_HEIGHT
+lid        = tongue_top + 0.30 + WIRE
+floor      = Y_BAR + 0.45            # Metal2 clear of the a-side risers
+#          side  crossing
+for sign, level in ((1, 0), (-1, 1)):
+    inner, outer, stack = (sign * value for value in (NEUTRAL_INNER, NEUTRAL_OUTER, NEUTRAL_STACK))
+    box("m3", inner, Y_BAR, outer, tongue_top)
+    # Hood
+    box("m2", stack - sign * OVERHANG, floor, outer + sign * OVERHANG, lid)
+    box("m4", stack - sign * OVERHANG, Y_BAR - 0.30, outer + sign * OVERHANG, lid)
+    box("m3", stack - sign * WIRE / 2, Y_BAR + 0.60, stack + sign * WIRE / 2, lid)
+    box("m3", stack, lid - WIRE, outer + sign * OVERHANG, lid)
+    # Summing node from the far side's axis gate
+    source = -sign * (0.5 + strip[1])
+    y_cross = NEUTRAL_CROSS + level * (WIRE + 0.30)
+    for metal in ("m3", "m4"):
+        square(metal, source, NEUTRAL_TAP, 0.40)     # V3.c1 and M4.c1 endcaps
+        square(metal, source, y_cross, 0.40)
+    square("v2", source, NEUTRAL_TAP, VIA)
+    square("v3", source, NEUTRAL_TAP, VIA)
+    wire("m4", source, NEUTRAL_TAP, source, y_cross, WIRE)
+    square("v3", source, y_cross, VIA)
+    wire("m3", source, y_cross, stack, y_cross, WIRE)
+    square("v2", stack, y_cross, VIA)
+    square("v3", stack, y_cross, VIA)
 
 # ------------------------------------------------------------------------------
 # Sea
