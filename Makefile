@@ -205,6 +205,7 @@ phases:
 # the last sign-off of the converter.
 counts:
 	$(PYTHON) scripts/ci_counts.py build/signoff/chordcycle/spec
+	$(PYTHON) scripts/ci_counts.py build/signoff/bank/spec
 
 clean:
 	rm -rf build
