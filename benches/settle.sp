@@ -25,10 +25,8 @@ settle : full-scale residue step of the converter
 * 0.02 mV against 1e-4 (design review, section 5).
 .option method=gear reltol=1e-3 klu
 
-* With the drawn bank the transient stopped on a time step of 2.5e-21 s at
-* vrefp or vrefn at two of the six cases.  With XSPICE devices present
-* ngspice lowers trtol to 1 unless xtrtol is set, so the control section
-* sets xtrtol to the same 5 as convert, and all six ran through.
+* With XSPICE devices present ngspice lowers trtol to 1 unless xtrtol is
+* set, so the control section sets xtrtol to the same 5 as convert.
 .option trtol=5
 
 .param vin_cm     = 0.6
@@ -49,6 +47,14 @@ Vrefp  refp_src  0 0.85
 Vrefn  refn_src  0 0.35
 Rrefp  refp_src  vrefp 20
 Rrefn  refn_src  vrefn 20
+
+* Each reference pin's bond pad and ESD load.  Without it the pin's 20 ohm
+* and a few fF of the bank's wiring made a time constant under a
+* picosecond, and the transient stopped on its time step there as the DAC
+* switches opened.
+Cpadp  vrefp     0 1p
+Cpadn  vrefn     0 1p
+
 Iref   0         iref  10u
 Rirf   iref      0     10meg
 

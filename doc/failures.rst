@@ -823,3 +823,85 @@ fast_hot, both at -20 C, and with 2.2 pF at fast_hot and -20 C.  On the
 schematic the second attempt stopped at fast_hot and -20 C and the third
 at typ and -20 C.  Each such case ran through in another attempt, so the
 stops follow small changes of the netlist rather than a settling fault.
+
+6.2 Residue error on the extracted bank
+---------------------------------------
+
+With the converter on the extracted bank, convert at typ gave a residue
+error of 1.14 mV at -0.4682617 V, 1.19 mV at +0.4692383 V and 1.06 mV at
++0.4067383 V against the 0.85 mV row, where the bank's schematic gave 0.89,
+0.78 and 0.76 mV (1.6 pF Miller capacitors in both).  The error of each
+residue followed the residue before it, about 0.17 % of it, so the stage
+gained about 0.17 % more in the converter than its design, while stage_gain
+saw the extracted and the schematic bank within 0.002 % at typ.
+
+The extracted wiring was added piece by piece to the schematic bank,
+devices unchanged, with convert at typ and -0.4682617 V.  All of it gave
+1.26 mV, the couplings of the top plates and the summing nodes alone
+1.63 mV, those of the bottom plates alone 0.77 mV and the rest 0.76 mV.
+The 4.13 fF across each open amplify switch, from its top plate to its
+summing node, gave 1.85 mV alone.  With the equalizer held open it made no
+difference (4.72 mV against 4.88 mV on the schematic, both without the
+equalizer), so the coupling acts through the equalizer, which shorts the
+summing nodes between the main phases while a top plate that sits across
+the open switch can carry a charge that depends on the signal.  stage_gain
+holds its equalizer open and never lets bank B amplify, so it does not see
+this.  The coupling lies in the switch's own interleaved source and drain
+strips and risers, about 4.1 fF across every switch of the bank.
+
+Three attempts on the phases block's release order, each on convert at typ
+and -0.4682617 V with the extracted bank, changed nothing.
+
+1. The amplifying bank's loop released a dlygate4sd1 cell after its main
+   phase fell, so the sampling bank's bottom plates opened first: 1.14 mV.
+2. Its feedback switches opened with the main phase and only its top
+   plates a cell later, so its top plate kept the virtual ground: 1.14 mV.
+3. As in 2, with each bank's bottom plates meeting the input or the
+   outputs only a cell after its main phase rose, so the equalizer opened
+   first: 1.13 mV.
+
+A neutralizing coupling of the same 4.13 fF from each top plate to the
+other side's summing node, added to the trial with the amplify-switch
+coupling alone, brought the error back to 0.79 mV.  The schematic bank
+without its former wire loads gave 0.89 mV at -0.4682617 V, and 0.77 mV
+with them (0.72 and 0.78 mV at the two ends with the Miller capacitors of
+6.1), so the figure moves by about 0.1 mV with small parasitics of the top
+plates.  Until the drawn bank carries the neutralizing coupling, the
+converter simulates the bank's schematic and the converter on the extracted
+bank stays on the pending list.
+
+6.3 settle's time step with the drawn bank
+------------------------------------------
+
+With the bank's capacitors at 0.875 pF settle stopped on a time step of
+2.5e-21 s at vrefp or vrefn, at typ and 105 C and at fast_hot and -20 C
+first, and at other cases after each change.  ngspice lowers trtol to 1
+when XSPICE devices are present unless xtrtol is set, and trtol of 5 or 7,
+a 1 ns step ceiling or a 10 Gohm shunt each cured one case and stopped
+another.  On the extracted bank the fast_hot case at 105 C stopped at
+0.5001 us at trtol 1, 5 and 7 alike, as the DAC switches opened.  The
+reference pins had only their 20 ohm and a few fF of the bank's wiring, a
+time constant under a picosecond.  settle now gives each reference pin
+1 pF of bond pad and ESD load and sets trtol and xtrtol to 5, as convert
+does.  All six cases ran through, and the figures were those of the runs
+without the pad load to the last printed digit (0.1806 mV at slow_cold and
+105 C, 0.0333 mV at slow_cold and -20 C).  convert and startup keep their
+pins as they were.
+
+6.4 Gain of the extracted bank against its schematic
+----------------------------------------------------
+
+bank_gain gave 0.0112 % at fast_hot and -20 C against the 0.01 % row
+(0.0003 to 0.0040 % in the other five cases), the extracted bank's gain
+below its schematic's.  A relative tolerance of 1e-5 gave 0.0117 %, and a
+4 ns step ceiling moved it by 0.0003 %, so the figure is not numerical.
+The extracted wiring was added in parts to the schematic bank at that
+corner.  The couplings of the top plates and summing nodes raised the gain
+by 0.007 % and those of the bottom plates lowered it by 0.013 %, the
+devices alone by 0.002 %.  The bottom plates' couplings made with the p
+side mirrored onto the n side gave the same figure, so the p and n
+asymmetry of the four bottom-plate buses is not the cause.  Magic's
+coupling from each top plate to its Cs net and to its Cf net differs by
+0.06 fF (4.608 and 4.548 fF on the p side), 0.007 % of a capacitor.  No
+change of the drawing has been tried yet, and the row stays pending with
+this figure.
