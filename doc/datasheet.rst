@@ -460,10 +460,13 @@ run: one conversion takes more than two minutes of CPU.
 =======
 
 Every figure above comes from one of the runs below. Each ran on ngspice
-45 with the IHP SG13G2 kit, with the amplifier as Magic's extraction of its
-layout in every converter bench, each device's fingers merged into one
-instance, and the other blocks as schematics with junction areas and
-estimated wire loads.
+45 with the IHP SG13G2 kit, with the amplifier and both banks as Magic's
+extraction of their layouts in every converter bench, each device's
+fingers merged into one instance, and the other blocks as schematics with
+junction areas and estimated wire loads. ``make records`` and ``make
+mismatch`` were not run again on this release, so sections 6 to 8 give the
+previous release's figures, from the schematic bank of 0.79 pF capacitors
+and the 1.6 pF Miller capacitors, and are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -473,8 +476,11 @@ estimated wire loads.
      - Command
      - What it gives
    * - Sign-off
-     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of c250fbf, which ended ``SIGNOFF OPEN`` with only the two pending margin rows failing
+     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of f4b3942, which ended ``SIGNOFF OPEN`` with only the two pending margin rows failing
      - every row of section 5, the controller and flow rows included
+   * - Drawn bank
+     - ``signoff run signoff/bank.toml`` within the same CI run, which ended ``SIGNOFF OPEN`` on its pending gain row
+     - the bank alone, DRC, LVS, its gain against its schematic
    * - Drawn amplifier
      - ``signoff run signoff/ota.toml`` within the same CI run
      - the amplifier alone, DRC, LVS
@@ -491,18 +497,39 @@ estimated wire loads.
 10. Layout
 ==========
 
-The amplifier with its CMFB is drawn by ``layout/ota.py`` from the kit's
-PCells. The input pair is common-centroid in two rows with dummies at both
-ends, and the compensation and CMFB capacitors are mirrored about the axis
-of symmetry. The cell measures 131.0 um by 300.7 um, with zero DRC errors
-and an LVS match. Magic's extraction gives each finger its own device, 278
-MOSFETs, and ``make layout`` merges the fingers of each device into one
-instance, 104 in all, with every extracted capacitor kept. The kit's model
-cards divide a device's gate fringe by its finger count, so the merge adds
-the fringe of the joined fingers back as fixed capacitors, and the merged
-netlist simulates within 0.003 degrees, 0.0001 dB and 0.014 mV of
-Magic's (design review, section 8.2).
+Two blocks are drawn, each by one KLayout script from the kit's PCells,
+and each is signed off alone with zero DRC errors and an LVS match (the
+runs of section 9). Every converter bench simulates Magic's extraction of
+both, with each device's fingers merged into one instance and every
+extracted capacitor kept. The kit's model cards divide a device's gate
+fringe by its finger count, so the merge adds the fringe of the joined
+fingers back as fixed capacitors, and the merged amplifier simulates within
+0.003 degrees, 0.0001 dB and 0.014 mV of Magic's netlist (design review,
+section 8.2).
+
+The amplifier with its CMFB is drawn by ``layout/ota.py``. The input pair
+is common-centroid in two rows with dummies at both ends, and the
+compensation and CMFB capacitors are mirrored about the axis of symmetry.
+The cell measures 131.0 um by 306.1 um. Magic gives 278 MOSFET fingers,
+merged into 104 instances.
 
 .. figure:: plots/ota_layout.png
 
    The drawn amplifier with its CMFB.
+
+The capacitor bank is drawn by ``layout/bank.py``. Each of its four
+capacitors is four cap_cmim units of 218.75 fF, and the sixteen units lie
+in a 4 by 4 common-centroid array inside a ring of twenty dummy units tied
+to vss. The two sides mirror each other about the array's axis. The top
+plates run on TopMetal1 in the gaps between units, over a vss Metal5 sheet
+that fills every gap, and the eighteen switches sit in one row below the
+array in the order of their nets. Each amplify switch couples its top
+plate to its summing node through about 4.3 fF of its own source and drain
+strips, and a drawn coupling of the same size from each top plate to the
+other side's summing node cancels it (design failures, section 6.2). The
+cell measures 147.2 um by 133.2 um. Magic gives 252 MOSFET fingers, merged
+into 72 instances.
+
+.. figure:: plots/bank_layout.png
+
+   The drawn capacitor bank, with its switch row below the array.

@@ -1338,3 +1338,129 @@ of 1e-4 (section 8.1, D4), which doubled its iterations per run against 1e-3.
 The counts of the faults' runs come from their logs, whose decks included
 a copy of the project that the sign-off had removed, so their instances
 are those of the benches that they rerun.
+
+9. Drawn bank
+=============
+
+The bank is drawn by one KLayout script, signed off alone, and simulated
+as Magic's merged extraction in every converter bench, with the amplifier
+as before.  Each figure of this section comes from the CI run of section
+9.4, on the extracted amplifier and banks, unless another run is named.
+
+9.1 Repairs and findings
+------------------------
+
+The table below gives what this release met, with the finding D3, the fix
+and the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - D3
+     - Units of 125 fF left the ratio row's sigma at its limit, and a
+       bank row with a budget limit near 0.08 % would pass a layout that
+       fails residue_error, which has 0.04 mV (0.01 % of a 0.375 V
+       residue swing) left.  Cs's bottom plate reaches five switches and
+       Cf's two, so mirrored routes alone do not cancel the top plate's
+       coupling to them.
+     - serious
+     - Units of 218.75 fF, four a capacitor as repeated instances.  The
+       top plates run inside the array over a grounded Metal5 sheet.  The
+       bank's own row holds the layout's share of the stage gain error to
+       0.01 % beyond the schematic bank's, and section 9.2 prints Magic's
+       coupling from each top plate to its Cs and Cf nets.
+     - bank.toml's bank_gain row: «BANKGAIN».  Magic's couplings, section
+       9.2.
+   * - W1
+     - The bank was a schematic with estimated wire loads.
+     - serious
+     - ``layout/bank.py`` draws it: a 4 by 4 common-centroid array of the
+       sixteen units, each capacitor's units symmetric about the centre
+       and the sides mirrored, a ring of twenty dummies tied to vss, the
+       eighteen switches in one row in the order of their nets, substrate
+       and well ties, every port labelled.  The merge joins 252 fingers
+       into 72 instances and keeps each of the 36 cap_cmim units.
+     - bank.toml: DRC no violation, LVS 88 devices and 19 ports match,
+       19,608 um2, 971 fF of wiring.  The merge test on the bank's
+       netlist.
+   * - W2
+     - On the extracted bank the converter's residue error rose to 1.14 to
+       1.19 mV at typ against the 0.85 mV row, a stage gain about 0.17 %
+       high.  The 4.13 fF across each open amplify switch, from its top
+       plate to its summing node, acts through the equalizer between the
+       main phases (design failures, section 6.2).
+     - serious
+     - A drawn coupling of the same size from each top plate to the other
+       side's summing node (4.25 and 4.23 fF against 4.28 and 4.29 fF).
+       Three trials of the phases block's release order changed nothing
+       and were not kept.
+     - Sign-off: residue_error «RESERR».
+   * - W3
+     - The pole pair sat at 3.22 times the crossover at fast_hot and 105 C
+       with 0.875 pF capacitors, with 60.93 degrees of differential margin.
+     - moderate
+     - Miller capacitors of 2.2 pF in place of 1.6 pF, the third of three
+       attempts (design failures, section 6.1).
+     - Sign-off: pole ratio «POLE», differential margin «DMPM».
+   * - W4
+     - settle stopped on its time step at the reference pins in one or two
+       of six cases, whichever tolerance it ran at.
+     - moderate
+     - 1 pF of bond pad and ESD load on each reference pin, and trtol 5
+       (design failures, section 6.3).  The figures did not move.
+     - Sign-off: settle, six cases, «SETTLE».
+   * - W5
+     - No planted fault reached the bank's layout, and the small-capacitor
+       fault of the noise row patched a schematic that no converter bench
+       simulates any more.
+     - moderate
+     - A Cf unit of the p side written as a Cs unit in the array, so Cs
+       has five units and Cf three (``bank_unit_on_sampling_net``), and
+       the small-capacitor fault drawn in the layout as well.
+     - bank.toml's fault fails lvs; the converter's fault fails noise.
+
+9.2 Top-plate couplings
+-----------------------
+
+The table below gives Magic's capacitance from each top plate to the
+bottom-plate nets of both sides, to the summing nodes and to the other
+top plate, read from the extraction that ``make layout`` writes
+(``build/extracted/bank.spice``), in fF.  The Cs and Cf couplings of a top
+plate differ by 0.06 fF, 0.007 % of a capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Top plate
+     - Own Cs
+     - Own Cf
+     - Other Cs
+     - Other Cf
+     - Own summing node
+     - Other summing node
+   * - top_p
+     - 4.608
+     - 4.548
+     - 0.350
+     - 0.385
+     - 4.275
+     - 4.246
+   * - top_n
+     - 4.614
+     - 4.563
+     - 0.355
+     - 0.400
+     - 4.292
+     - 4.229
+
+The two top plates couple to each other through 7.06 fF, and each has
+41.7 and 42.3 fF to vss.  Each couples to the gates of its own top-plate
+switches, its own disable nets and the amplify and topvcm controls, about
+12 fF in all, matched between the sides.

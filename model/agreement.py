@@ -22,16 +22,23 @@ from .raw import RawError, read_figures
 STOPPED = "the transient stopped at"
 TOLERANCE = ("set xtrtol=5", "set xtrtol=1")
 
+# One run at slow_cold found no operating point with KLU, neither by gmin
+# or source stepping nor by the transient operating point, and ngspice's
+# own sparse solver found it.  Such a run is made once more without KLU,
+# and its failed attempt is kept beside it.
+NO_OPERATING_POINT = "operating point could not be simulated"
+SOLVER = (".option method=gear reltol=1e-3 klu", ".option method=gear reltol=1e-3")
+
 # The model here needs the amplifier's offset alone, so its run leaves out
 # the residue noise analysis, about 40 % of that bench's time.
 NOISE = ("noise v(held) vinp dec 20 500k 100g\nsetplot noise2\n"
          "let amp_noise_uv = 1e6*onoise_total\nprint amp_noise_uv\n", "")
 
 
-def retry(folder):
+def retry(folder, kept, edit):
     for name in ("run.sp", "run.log"):
-        (folder / name).rename(folder / name.replace("run", "run_stopped"))
-    return blocks.simulate("convert", folder, "run.sp", "run.log", edits=[TOLERANCE])
+        (folder / name).rename(folder / name.replace("run", kept))
+    return blocks.simulate("convert", folder, "run.sp", "run.log", edits=[edit])
 
 
 def convert_parameters(figures):
@@ -55,9 +62,12 @@ def main():
         vin = float(os.environ["SIGNOFF_VIN_DIFF"])
         folder = blocks.environment()[2]
         output = blocks.simulate("convert", folder, "run.sp", "run.log")
+        if NO_OPERATING_POINT in (folder / "run.log").read_text():
+            print("convert: no operating point with KLU, so the run is made again without it")
+            output = retry(folder, "run_klu", SOLVER)
         if STOPPED in output:
             print("convert: the transient stopped short, so the run is made again with xtrtol=1")
-            output = retry(folder)
+            output = retry(folder, "run_stopped", TOLERANCE)
         print(output)
         figures = read_figures(output, ["code", "reference_v", "threshold_v"])
         parameters = convert_parameters(figures)

@@ -13,26 +13,28 @@ cascode Miller compensation closes the loop. Each compensation capacitor
 returns from an output to the source of the NMOS cascode on the same side,
 so no nulling resistor is needed.
 
-This release meets every row of the specification with margin for the
-drawn stage to come: the model's noise is 192 uV and its SNDR with
-mismatch 59.19 dB at worst in the sign-off of section 2, with the
-extracted amplifier, and the model follows the stage's measured residue
-curve. Each cascode gate line takes its bias from a divider across a
-replica of the span that it splits, the amplifier's extraction is merged
-finger by finger, and the phases block holds 346 devices in place of 632,
-so CI takes 141 CPU minutes where it took 224. The input pair's and
-cascode's margins above saturation stay under their own 40 mV rows at
-1.08 V and 105 C, as section 2 gives. Every analog block is
-hand-written SPICE on the kit's devices, the clock phases are made by kit
-standard cells and a drawn delay, and the amplifier with its CMFB is drawn
-by one KLayout script from the kit's PCells. Every converter bench
-simulates Magic's extraction of that layout with each device's fingers
-merged into one instance. The SystemVerilog controller sequences each
-conversion and applies the redundant-bit correction, runs in the converter
-bench through ngspice's d_cosim, and goes through the kit's stock OpenROAD
-flow. A Python model of errors and noise takes its parameters from block
-runs at each corner and mismatch sample. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+This release draws the capacitor bank beside the amplifier, and every
+converter bench simulates Magic's extraction of both, each device's
+fingers merged into one instance. Each capacitor is four 218.75 fF units in
+a common-centroid array inside a ring of dummies, with its top plates over
+a grounded sheet. Each amplify switch couples its top plate to its summing
+node through about 4 fF of its own strips, which on the extracted bank
+raised the residue error over its row, and a drawn coupling of the same
+size to the other side's summing node cancels it. The Miller capacitors are
+2.2 pF, so the pole pair sits at 4.1 times the crossover or more. The
+model's noise is 174 uV and its SNDR with mismatch 59.48 dB at worst in
+the sign-off of section 2. The input pair's and cascode's margins above
+saturation stay under their own 40 mV rows at 1.08 V and 105 C, and the
+bank's gain against its schematic misses its own 0.01 % row at fast_hot
+and -20 C, as section 2 gives. Every analog block is hand-written SPICE on
+the kit's devices, the clock phases are made by kit standard cells and a
+drawn delay, and the amplifier with its CMFB and the bank are drawn by one
+KLayout script each from the kit's PCells. The SystemVerilog controller
+sequences each conversion and applies the redundant-bit correction, runs
+in the converter bench through ngspice's d_cosim, and goes through the
+kit's stock OpenROAD flow. A Python model of errors and noise takes its
+parameters from block runs at each corner and mismatch sample. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -141,9 +143,9 @@ review:
 
 | Target | What it runs |
 |---|---|
-| `make layout` | draws `build/gds/ota.gds`, measures LU.b and the wide-metal spacing rules on it, extracts it with Magic and merges each device's fingers into `build/extracted/ota_merged.spice`, the netlist that every bench simulates (also the first step of `make test`) |
+| `make layout` | draws `build/gds/ota.gds` and `build/gds/bank.gds`, measures LU.b and the wide-metal spacing rules on them, extracts each with Magic and merges each device's fingers into `build/extracted/ota_merged.spice` and `build/extracted/bank_merged.spice`, the netlists that every bench simulates (also the first step of `make test`) |
 | `make drawing` | the drawing and the rule measurement alone |
-| `make layout-plot` | the layout plot `doc/plots/ota_layout.png` |
+| `make layout-plot` | the layout plots `doc/plots/ota_layout.png` and `doc/plots/bank_layout.png` |
 | `make controller` | compiles the controller for d_cosim (also a step of `make test`) |
 | `make controller-bench` | the controller's self-checking bench and reset test in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow, with its slacks and route violations |
@@ -156,15 +158,15 @@ review:
 | `make noise-contributors` | the held residue's noise at fast_hot on the schematic, ranked by silencing one group of devices at a time |
 | `make budget` | the error and noise budget table, from this release's measured inputs in `budget/measured.toml` |
 | `make phases` | the phases block's edges and non-overlaps against its loads at the three corners and both temperature ends |
-| `make counts` | runs, analysis time, Newton iterations and MOSFET instances per bench of the last converter sign-off |
+| `make counts` | runs, analysis time, Newton iterations and MOSFET instances per bench of the last converter and bank sign-offs |
 
 ## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `layout/` | the amplifier's layout script, its rule script and its plot script |
-| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, residue_curve, tracking, ota_gain, phases, ron |
+| `layout/` | the amplifier's and the bank's layout scripts, the rule script and the plot script |
+| `benches/` | ngspice decks: amp_loop, settle, startup, convert, comparator_trip, amp_offset, stage_gain, residue_curve, tracking, ota_gain, phases, ron, and the bank's command bench bank_gain |
 | `model/` | the Python model, its command bench, the convert bench that runs it beside the transistors, the records and the stage's measured residue curve |
 | `rtl/` | the controller in SystemVerilog |
 | `flow/` | the controller's OpenROAD flow script and its constraints |
