@@ -22,7 +22,8 @@ A controller in synthesisable SystemVerilog sequences the conversion,
 records the comparator decisions and forms the code with the
 redundant-bit correction. The analog blocks are hand-written SPICE on the
 kit's devices, the clock phases are kit standard cells with a drawn delay,
-and the amplifier with its CMFB is drawn by script from the kit's PCells.
+and the amplifier with its CMFB and the capacitor bank are drawn by script
+from the kit's PCells.
 
 2. Operation
 ============
@@ -165,7 +166,7 @@ passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives), with the
 amplifier rows at -20 C and 105 C at each corner. Each figure is the worst
 over its runs and comes from the sign-off run named in section 9. The
 source says whether the figure comes from the model, from the schematics
-with the extracted amplifier, or from the extracted amplifier alone.
+with the extracted amplifier and banks, or from a drawn block alone.
 
 .. list-table::
    :header-rows: 1
@@ -180,12 +181,12 @@ with the extracted amplifier, or from the extracted amplifier alone.
      - at least 70 dB
      - 72.9 dB
      - slow_cold, 105 C
-     - amp_loop, extracted amplifier in the stage
+     - amp_loop, extracted amplifier and banks in the stage
    * - Amplifier DC gain, stretch
      - at least 78 dB
      - 72.9 dB, missed
      - slow_cold, 105 C
-     - amp_loop, extracted amplifier in the stage
+     - amp_loop, extracted amplifier and banks in the stage
    * - Amplifier alone with its CMFB, DC gain
      - at least 70 dB
      - 73.2 dB
@@ -193,24 +194,24 @@ with the extracted amplifier, or from the extracted amplifier alone.
      - ota_gain, extracted amplifier
    * - Differential-mode phase margin
      - at least 60 deg
-     - 62.4 deg
-     - fast_hot, 105 C
-     - amp_loop, extracted amplifier in the stage
+     - 70.3 deg
+     - fast_hot, -20 C
+     - amp_loop, extracted amplifier and banks in the stage
    * - Common-mode phase margin, worse loop
      - at least 50 deg
-     - 54.5 deg
+     - 57.9 deg
      - slow_cold, -20 C
-     - amp_loop, extracted amplifier in the stage
+     - amp_loop, extracted amplifier and banks in the stage
    * - Residue error 60 ns after a full-scale step
      - at most 0.5 mV
-     - 0.104 mV
+     - 0.181 mV
      - slow_cold, 105 C
-     - settle, whole converter, extracted amplifier
+     - settle, whole converter, extracted amplifier and banks
    * - Output common-mode error 5 us after the supply ramp
      - at most 10 mV
-     - 7.3 mV
+     - 8.1 mV
      - slow_cold, 105 C
-     - startup, whole converter, extracted amplifier
+     - startup, whole converter, extracted amplifier and banks
    * - Sixteen DC inputs, typical corner
      - at most 4 LSB
      - 1 LSB
@@ -223,22 +224,22 @@ with the extracted amplifier, or from the extracted amplifier alone.
      - convert, transistors with the controller
    * - Supply power while converting
      - at most 2.0 mW
-     - 0.641 mW
+     - 0.643 mW
      - typ
      - convert, transistors, averaged over h10 to h19
    * - SNDR, -1 dBFS sine near 250 kHz, with mismatch
      - at least 56 dB
-     - 59.19 dB
-     - fast_hot, sample 4
+     - 59.48 dB
+     - fast_hot, sample 2
      - model, parameters from block runs
    * - SNDR, stretch
      - at least 59 dB
-     - 59.19 dB
-     - fast_hot, sample 4
+     - 59.48 dB
+     - fast_hot, sample 2
      - model, parameters from block runs
    * - Input-referred noise, estimate from .noise and kT/C
      - at most 300 uV
-     - 191.8 uV
+     - 173.6 uV
      - fast_hot
      - model, parameters from block runs
    * - Model against transistor codes, sixteen inputs
@@ -272,9 +273,13 @@ with the extracted amplifier, or from the extracted amplifier alone.
      -
      - OpenROAD flow
 
-The project's own rows are given below, with limits from the error budget
-and, for the first-stage margins, from the gain's triode edge. The two
-margin rows are missed at 1.08 V and 105 C and stand on the pending list.
+The project's own rows are given below, with limits from the error budget,
+for the first-stage margins from the gain's triode edge, and for the bank
+from residue_error's last 0.04 mV, 0.01 % of a 0.375 V residue swing. The
+two margin rows are missed at 1.08 V and 105 C, and the bank's row at
+fast_hot and -20 C, where the extracted bank's stage gain error is
+0.0098 % and the schematic bank's 0.0258 %. All three stand on the pending
+list.
 
 .. list-table::
    :header-rows: 1
@@ -285,51 +290,56 @@ margin rows are missed at 1.08 V and 105 C and stand on the pending list.
      - Figure
      - Worst case
      - Source
+   * - Stage gain error of the drawn bank beyond its schematic's
+     - at most 0.01 %
+     - 0.016 %, missed
+     - fast_hot, -20 C
+     - bank_gain, extracted bank and amplifier alone
    * - Residue error at the sampling instant, sixteen inputs
      - at most 0.85 mV
-     - 0.78 mV
-     - typ, 0.4067383 V
+     - 0.82 mV
+     - fast_hot, 0.1567383 V
      - convert, transistors with the controller
    * - Amplifier output common mode in the clocked stage
      - within 50 mV
      - 5.7 mV
      - every corner
-     - amp_loop, extracted amplifier in the stage
+     - amp_loop, extracted amplifier and banks in the stage
    * - Amplifier first-stage common mode in the clocked stage
      - within 50 mV
      - 3.9 mV
      - every corner
-     - amp_loop, extracted amplifier in the stage
+     - amp_loop, extracted amplifier and banks in the stage
    * - Comparator trip point error, +125 mV, three sigma
      - within 45 mV
-     - 34.9 mV
+     - 34.8 mV
      - slow_cold
      - comparator_trip, 15 samples, schematic
    * - Comparator trip point error, -125 mV, three sigma
      - within 45 mV
-     - -39.2 mV
+     - -39.1 mV
      - slow_cold
      - comparator_trip, 15 samples, schematic
    * - Amplifier input-referred offset, three sigma
      - within 10 mV
-     - -5.4 mV
-     - fast_hot
-     - amp_offset, 20 samples, extracted amplifier in the stage
+     - -4.6 mV
+     - slow_cold
+     - amp_offset, 20 samples, extracted amplifier and banks in the stage
    * - Cs/Cf ratio error, one sigma
      - at most 0.0775 %
-     - 0.053 %
-     - slow_cold
-     - stage_gain, 10 samples, schematic
+     - 0.031 %
+     - fast_hot
+     - stage_gain, 10 samples, extracted banks
    * - Input pair's Vds above saturation in the stage
      - at least 40 mV
      - 13.3 mV, missed
      - slow_cold, 105 C
-     - amp_loop, extracted amplifier in the stage
+     - amp_loop, extracted amplifier and banks in the stage
    * - NMOS cascode's Vds above saturation in the stage
      - at least 40 mV
      - 10.7 mV, missed
      - slow_cold, 105 C
-     - amp_loop, extracted amplifier in the stage
+     - amp_loop, extracted amplifier and banks in the stage
 
 6. Offset and gain error
 ========================
@@ -338,7 +348,7 @@ Offset and gain error are quoted untrimmed, with mismatch. The foreground
 calibration of the capacitor ratio is not part of this release.
 
 The table below gives both figures from the transistors and from the
-model. On transistors, ``make mismatch`` converted three inputs at three
+model, from the previous release's circuits (section 9). On transistors, ``make mismatch`` converted three inputs at three
 seeds at typ. On the model, ``make records`` fitted the transitions of a
 slow ramp at each corner, nominal and for ten samples. The seeds of the two
 records do not draw the same devices, because the model's block benches
@@ -401,17 +411,17 @@ from the model bench's nominal runs in the sign-off.
      - Each residue, rms
      - Input-referred total
    * - typ
-     - 75 uV
-     - 238 uV
-     - 156 uV
+     - 70 uV
+     - 213 uV
+     - 141 uV
    * - slow_cold
-     - 73 uV
-     - 196 uV
-     - 135 uV
+     - 68 uV
+     - 175 uV
+     - 122 uV
    * - fast_hot
-     - 88 uV
-     - 295 uV
-     - 192 uV
+     - 82 uV
+     - 265 uV
+     - 174 uV
 
 The SNDR comes from a 4096-point coherent FFT of the model's codes for a
 -1 dBFS sine in bin 2039, 248.9 kHz at 500 kS/s. The level of -1 dBFS
@@ -423,13 +433,17 @@ depends on its level. The stage's residue follows its measured curve
 (``make residue-curve``), whose departure from a straight line is at most
 35 uV at the input. The SNDR is 59.84 dB at typ, 59.92 dB at slow_cold and
 59.24 dB at fast_hot without mismatch (``make records`` on the previous
-release's stage, not run again on this one), and at least 59.19 dB over
-the thirty samples of the sign-off.
+release's stage, not run again on this one). The sign-off's model bench
+gave 60.00, 59.95 and 59.57 dB without mismatch at the three corners, and
+at least 59.48 dB over the thirty samples.
 
-The amplifier's first stage and its Cc are twice the first cut's, at the
-same bandwidth, and the bank's capacitors are 0.875 pF each, which took the
-model's noise at fast_hot from 268 to 193 uV between the first cut's
-sign-off and this one, both with the extracted amplifier. The design
+The amplifier's first stage is twice the first cut's, the bank's
+capacitors grew in this release from 0.79 pF to 0.875 pF each, four
+218.75 fF units, and the Miller capacitors from 31.3 um to 36.7 um squares, 1.47 to
+2.03 pF on the kit's density. The
+model's noise at fast_hot fell from 268 uV in the first cut's sign-off to
+192 uV in the previous release's and 174 uV in this one's, each with the
+extracted amplifier. The design
 review, section 7.1, ranks the contributors on the schematic.
 
 .. figure:: plots/spectrum.png
@@ -441,7 +455,7 @@ review, section 7.1, ranks the contributors on the schematic.
 
 The model's INL and DNL come from the transitions of a slow noiseless ramp
 of 65536 points across full scale, 0.016 LSB a point, with the parameters
-of each corner, from ``make records``. Without mismatch the worst DNL is
+of each corner, from ``make records`` on the previous release's circuits. Without mismatch the worst DNL is
 0.089 LSB (fast_hot) and the worst INL 0.083 LSB (slow_cold). With mismatch
 they are at most 0.154 LSB (fast_hot, sample 7) and 0.164 LSB (slow_cold,
 sample 7), and no ramp steps down. Full linearity on transistors is not
@@ -476,7 +490,7 @@ and the 1.6 pF Miller capacitors, and are marked so.
      - Command
      - What it gives
    * - Sign-off
-     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of f4b3942, which ended ``SIGNOFF OPEN`` with only the two pending margin rows failing
+     - ``signoff run signoff/chordcycle.toml`` within ``.ci/run`` on a clean clone of 3f78a03, which ended ``SIGNOFF OPEN`` with only the two pending margin rows failing
      - every row of section 5, the controller and flow rows included
    * - Drawn bank
      - ``signoff run signoff/bank.toml`` within the same CI run, which ended ``SIGNOFF OPEN`` on its pending gain row

@@ -16,7 +16,8 @@ below gives each finding with its severity, the fix, and the run that
 covers it.  Runs named "sign-off" are the whole
 ``signoff run signoff/chordcycle.toml`` of this release, recorded in
 section 5.  In every sign-off run the amplifier is its extracted layout and
-the other blocks are schematics.
+the other blocks are schematics, and from the drawn bank on (section 9)
+both banks are their extracted layouts as well.
 
 .. list-table::
    :header-rows: 1
@@ -1375,8 +1376,9 @@ and the covering run.
        bank's own row holds the layout's share of the stage gain error to
        0.01 % beyond the schematic bank's, and section 9.2 prints Magic's
        coupling from each top plate to its Cs and Cf nets.
-     - bank.toml's bank_gain row: «BANKGAIN».  Magic's couplings, section
-       9.2.
+     - bank.toml's bank_gain row: 0.0160 % at fast_hot and -20 C, missed
+       and pending (design failures, section 6.4).  Magic's couplings,
+       section 9.2.
    * - W1
      - The bank was a schematic with estimated wire loads.
      - serious
@@ -1400,21 +1402,24 @@ and the covering run.
        side's summing node (4.25 and 4.23 fF against 4.28 and 4.29 fF).
        Three trials of the phases block's release order changed nothing
        and were not kept.
-     - Sign-off: residue_error «RESERR».
+     - Sign-off: residue_error 0.82 mV at worst, at fast_hot and
+       +0.1567383 V, against 0.85 mV.
    * - W3
      - The pole pair sat at 3.22 times the crossover at fast_hot and 105 C
        with 0.875 pF capacitors, with 60.93 degrees of differential margin.
      - moderate
-     - Miller capacitors of 2.2 pF in place of 1.6 pF, the third of three
-       attempts (design failures, section 6.1).
-     - Sign-off: pole ratio «POLE», differential margin «DMPM».
+     - Miller capacitors of 36.7 um squares (2.03 pF, labelled 2.2 pF in
+       the schematic) in place of 31.3 um, the third of three attempts
+       (design failures, section 6.1).
+     - Sign-off: pole ratio 4.12 at fast_hot and 105 C at worst,
+       differential margin 70.3 degrees at worst.
    * - W4
      - settle stopped on its time step at the reference pins in one or two
        of six cases, whichever tolerance it ran at.
      - moderate
      - 1 pF of bond pad and ESD load on each reference pin, and trtol 5
        (design failures, section 6.3).  The figures did not move.
-     - Sign-off: settle, six cases, «SETTLE».
+     - Sign-off: settle, six cases, 0.181 mV at worst.
    * - W5
      - No planted fault reached the bank's layout, and the small-capacitor
        fault of the noise row patched a schematic that no converter bench
@@ -1464,3 +1469,196 @@ The two top plates couple to each other through 7.06 fF, and each has
 41.7 and 42.3 fF to vss.  Each couples to the gates of its own top-plate
 switches, its own disable nets and the amplify and topvcm controls, about
 12 fF in all, matched between the sides.
+
+9.3 Crossings
+-------------
+
+``make crossings`` ran amp_loop, settle, startup and convert at the eight
+crossings of ``signoff/crossings.toml`` on the extracted amplifier and
+banks of f4b3942, outside CI.  The table below gives the worst figure of
+each bench at each crossing, with the first-stage margins above saturation.
+The run ended ``SIGNOFF FAIL``.  The start-up row is met at every crossing
+now, 8.4 mV at worst at slow_bcs_hot against 10 mV, so it left the pending
+list.  The margin rows miss as at the locked corners.  settle stopped on
+its time step at fast_wcs_cold, and the plain convert deck of the
+crossings, which has no retry, at two of the sixteen runs.  Those three
+stand on the pending list without a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 11 11 11 10 11
+
+   * - Crossing
+     - Gain, dB
+     - DM margin, deg
+     - CM margin, deg
+     - Pair margin, mV
+     - Cascode margin, mV
+     - Settling, mV
+     - Start-up, mV
+     - Codes, LSB
+   * - slow_cold_high
+     - 83.2
+     - 74.2
+     - 84.7
+     - 151.2
+     - 216.7
+     - 0.009
+     - 1.5
+     - 1
+   * - fast_hot_low
+     - 70.6
+     - 69.4
+     - 87.3
+     - 11.3
+     - 17.5
+     - 0.017
+     - 7.0
+     - 1
+   * - slow_hot_low
+     - 72.9
+     - 72.8
+     - 82.0
+     - 13.3
+     - 10.7
+     - 0.181
+     - 8.1
+     - 1
+   * - fast_cold_high
+     - 82.7
+     - 70.3
+     - 87.1
+     - 149.9
+     - 219.1
+     - 0.001
+     - 1.1
+     - 0, one run no figure
+   * - slow_bcs_cold
+     - 80.2
+     - 68.3
+     - 55.2
+     - 59.8
+     - 71.4
+     - 0.033
+     - 4.6
+     - 0
+   * - slow_bcs_hot
+     - 72.7
+     - 70.7
+     - 79.8
+     - 11.6
+     - 11.3
+     - 0.074
+     - 8.4
+     - 1
+   * - fast_wcs_cold
+     - 82.7
+     - 72.5
+     - 89.6
+     - 151.3
+     - 218.2
+     - no figure
+     - 0.5
+     - 0
+   * - fast_wcs_hot
+     - 74.8
+     - 72.5
+     - 92.2
+     - 111.1
+     - 156.0
+     - 0.002
+     - 2.3
+     - 1, one run no figure
+
+9.4 CI
+------
+
+``env HOME= /usr/bin/time -v bash .ci/run`` ran on a clean clone of
+3f78a03 with ../shared beside it, on eight cores with no other job.  It
+took 12,467.3 s of user and 92.2 s of system time, 209.3 CPU minutes, and
+30 min 36 s of wall time.  That is over the 175 CPU minutes that finding
+D1 sets with the drawn bank and over the project's 200, and the figure
+stands on the pending list.  The converter ended ``SIGNOFF OPEN`` with
+only pair_headroom and cascode_headroom failing, the bank ``SIGNOFF OPEN``
+with only its gain row failing, and the amplifier ``SIGNOFF PASS``.  The
+three planted faults of the converter and one each of the bank and the
+amplifier were caught, and 124 Python tests passed.  A first run on
+f4b3942, with make crossings and single trials on the same cores, took
+246.1 CPU minutes and failed on the convert case of design failures 6.5.
+
+The table below gives each bench of the sign-offs of that run from ``make
+counts``: its ngspice runs, their elapsed analysis time, their Newton
+iterations and the MOSFET instances of its largest circuit.  The faults'
+runs are not in it.  The iterations of each bench are within 2 % of those
+of section 8.5, and the whole converter still holds 706 MOSFET instances,
+since the merged banks hold the schematic's 72 each.  The analysis time
+per iteration rose by 8 % in convert, 43 % in startup, 21 % in settle and
+35 % in amp_loop, with the extracted banks' wiring in every run, and the
+bank's own row adds 12 runs.  Five convert runs stopped on their time step
+at xtrtol=5 and one found no operating point with KLU, and each was made
+again by the command; the failed attempts are not in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 18 14 16
+
+   * - Bench
+     - Runs
+     - Elapsed, s
+     - Newton iterations
+     - MOSFETs
+     - Share of elapsed
+   * - convert (with its stage_gain and amp_offset runs)
+     - 144
+     - 5,519
+     - 1,163,420
+     - 706
+     - 50 %
+   * - startup
+     - 6
+     - 2,892
+     - 492,669
+     - 706
+     - 26 %
+   * - model (comparator_trip, amp_offset, tracking, stage_gain)
+     - 132
+     - 668
+     - 807,979
+     - 360
+     - 6 %
+   * - settle
+     - 6
+     - 531
+     - 88,311
+     - 706
+     - 5 %
+   * - comparator_trip
+     - 45
+     - 321
+     - 825,929
+     - 68
+     - 3 %
+   * - stage_gain
+     - 30
+     - 318
+     - 142,977
+     - 360
+     - 3 %
+   * - amp_loop
+     - 6
+     - 291
+     - 91,972
+     - 364
+     - 3 %
+   * - bank_gain (drawn bank alone)
+     - 12
+     - 291
+     - 103,139
+     - 344
+     - 3 %
+   * - amp_offset
+     - 60
+     - 148
+     - 68,048
+     - 360
+     - 1 %

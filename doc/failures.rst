@@ -817,7 +817,9 @@ The pair stays near 150 MHz at 105 C whatever the Miller capacitors, so
 the ratio is bought with a crossover about 25 % lower and a slower
 residue, which settle still holds to a third of its 0.5 mV row.  The
 larger capacitors also lower the held residue's kT over beta Cc noise.
-settle stopped on a time step of 2.5e-21 s at vrefp in some cases, as in
+The capacitances above follow the schematic's labels.  On the kit's
+1.5 fF/um2 and 40 aF/um the 31.3, 35 and 36.7 um squares are 1.47, 1.84
+and 2.03 pF.  settle stopped on a time step of 2.5e-21 s at vrefp in some cases, as in
 5.5 and 5.7.  With 1.6 pF the extracted amplifier stopped at typ and at
 fast_hot, both at -20 C, and with 2.2 pF at fast_hot and -20 C.  On the
 schematic the second attempt stopped at fast_hot and -20 C and the third
@@ -905,3 +907,17 @@ coupling from each top plate to its Cs net and to its Cf net differs by
 0.06 fF (4.608 and 4.548 fF on the p side), 0.007 % of a capacitor.  No
 change of the drawing has been tried yet, and the row stays pending with
 this figure.
+
+6.5 convert's operating point at slow_cold
+------------------------------------------
+
+In the first CI run on the extracted banks, convert at slow_cold and
+-0.2807617 V found no operating point with KLU, neither by gmin or source
+stepping nor by the transient operating point, and printed no code, so
+dc_codes, model_agreement and residue_error had no figure there.  The
+same run with ngspice's own sparse solver found the operating point and
+gave the ideal code, 0.40 mV of residue error and no model difference, as
+did a 10 Gohm shunt in place of 1 Tohm.  The convert command now makes such
+a run once more without KLU and keeps the failed attempt beside it, as it
+keeps a run that stopped on its time step.  The other 47 runs keep KLU and
+their figures.

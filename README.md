@@ -21,7 +21,7 @@ a grounded sheet. Each amplify switch couples its top plate to its summing
 node through about 4 fF of its own strips, which on the extracted bank
 raised the residue error over its row, and a drawn coupling of the same
 size to the other side's summing node cancels it. The Miller capacitors are
-2.2 pF, so the pole pair sits at 4.1 times the crossover or more. The
+36.7 um squares, 2.03 pF, so the pole pair sits at 4.1 times the crossover or more. The
 model's noise is 174 uV and its SNDR with mismatch 59.48 dB at worst in
 the sign-off of section 2. The input pair's and cascode's margins above
 saturation stay under their own 40 mV rows at 1.08 V and 105 C, and the
@@ -64,32 +64,33 @@ inputs.
 
 The table below gives each row of the specification with the figure of
 the sign-off of this release (`signoff run signoff/chordcycle.toml`, run by
-`.ci/run` on c250fbf and recorded in the design review, section 8.5), which
-ended `SIGNOFF OPEN`: every row of the specification is met, and only the
-two margin rows of the project's own, on the pending list, failed. The
-amplifier in every converter bench is Magic's extraction of
-`layout/ota.py` with each device's fingers merged, and the other blocks are schematics with
-junction areas and estimated wire loads. The command labels such rows "on
-the schematic", since not every block is drawn. The model's rows come from
-the Python model with its parameters from block runs at the same corner
-and sample, and the noise is an estimate from .noise plus kT/C. The
-[datasheet](doc/datasheet.rst) gives each row with its source and run.
+`.ci/run` on 3f78a03 and recorded in the design review, section 9.4),
+which ended `SIGNOFF OPEN`: every row of the specification is met, and only
+the two margin rows of the project's own, on the pending list, failed. The
+amplifier and both banks in every converter bench are Magic's extractions
+of `layout/ota.py` and `layout/bank.py` with each device's fingers merged,
+and the other blocks are schematics with junction areas and estimated wire
+loads. The command labels such rows "on the schematic", since not every
+block is drawn. The model's rows come from the Python model with its
+parameters from block runs at the same corner and sample, and the noise is
+an estimate from .noise plus kT/C. The [datasheet](doc/datasheet.rst) gives
+each row with its source and run.
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
 | Amplifier DC differential gain, extracted | at least 70 dB | 72.9 dB | slow_cold, 105 C | met |
 | Amplifier DC differential gain, stretch, extracted | at least 78 dB | 72.9 dB | slow_cold, 105 C | missed, pending |
-| Differential-mode loop phase margin, extracted | at least 60 deg | 62.4 deg | fast_hot, 105 C | met |
-| Common-mode loop phase margin, worse loop, extracted | at least 50 deg | 54.5 deg | slow_cold, -20 C | met |
-| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | 0.104 mV | slow_cold, 105 C | met |
-| Output common-mode error 5 us after the supply ramp, extracted | at most 10 mV | 7.3 mV | slow_cold, 105 C | met |
-| Sixteen DC inputs, typical corner, with the controller | at most 4 LSB | 1 LSB | typ, 0.3442383 V | met |
-| Sixteen DC inputs, every corner, with the controller | at most 4 LSB | 1 LSB | typ, 0.3442383 V | met |
-| Supply power while converting | at most 2.0 mW | 0.641 mW | typ | met |
-| SNDR on the model, -1 dBFS, with mismatch | at least 56 dB | 59.19 dB | fast_hot, sample 4 | met |
-| SNDR on the model, stretch | at least 59 dB | 59.19 dB | fast_hot, sample 4 | met |
-| Input-referred noise on the model, estimate | at most 300 uV | 191.8 uV | fast_hot | met |
-| Model against transistor codes | at most 2 LSB | 1 LSB | typ, 0.2817383 V | met |
+| Differential-mode loop phase margin, extracted | at least 60 deg | 70.3 deg | fast_hot, -20 C | met |
+| Common-mode loop phase margin, worse loop, extracted | at least 50 deg | 57.9 deg | slow_cold, -20 C | met |
+| Residue error 60 ns after a full-scale step, extracted | at most 0.5 mV | 0.181 mV | slow_cold, 105 C | met |
+| Output common-mode error 5 us after the supply ramp, extracted | at most 10 mV | 8.1 mV | slow_cold, 105 C | met |
+| Sixteen DC inputs, typical corner, with the controller, extracted | at most 4 LSB | 1 LSB | typ, 0.3442383 V | met |
+| Sixteen DC inputs, every corner, with the controller, extracted | at most 4 LSB | 1 LSB | typ, 0.3442383 V | met |
+| Supply power while converting, extracted | at most 2.0 mW | 0.643 mW | typ | met |
+| SNDR on the model, -1 dBFS, with mismatch | at least 56 dB | 59.48 dB | fast_hot, sample 2 | met |
+| SNDR on the model, stretch | at least 59 dB | 59.48 dB | fast_hot, sample 2 | met |
+| Input-referred noise on the model, estimate | at most 300 uV | 173.6 uV | fast_hot | met |
+| Model against transistor codes, extracted | at most 2 LSB | 1 LSB | typ, 0.2817383 V | met |
 | Controller bench mismatches | 0 | 0 | 146 cases | met |
 | Controller outputs unknown after reset | 0 | 0 | | met |
 | Controller setup slack, routed | at least 0 ns | 18.764 ns | slow Liberty | met |
@@ -100,19 +101,22 @@ The amplifier rows run at all three corners, each at -20 C and 105 C, the
 converter and model rows at all three corners, and the controller rows
 once, since no analog corner bears on them.
 
-The drawn amplifier is also signed off alone (`signoff run
-signoff/ota.toml`), which ended `SIGNOFF PASS` with zero DRC errors and an
-LVS match. The table below gives its row and the rows of the project's own
-configuration, with limits from the error budget.
+The drawn amplifier and the drawn bank are also signed off alone
+(`signoff run signoff/ota.toml`, which ended `SIGNOFF PASS`, and `signoff
+run signoff/bank.toml`, which ended `SIGNOFF OPEN` on its pending gain
+row), each with zero DRC errors and an LVS match. The table below gives
+their rows and the rows of the project's own configuration, with limits
+from the error budget.
 
 | Row | Limit | Figure | Worst case | Status |
 |---|---|---|---|---|
 | Amplifier alone with its CMFB, DC gain, extracted | at least 70 dB | 73.2 dB | slow_cold, 105 C | met |
-| Residue error at the sampling instant, sixteen inputs | at most 0.85 mV | 0.78 mV | typ, 0.4067383 V | met |
-| Comparator trip point, +125 mV, three sigma of 15 samples | within 45 mV | 34.9 mV | slow_cold | met |
-| Comparator trip point, -125 mV, three sigma of 15 samples | within 45 mV | -39.2 mV | slow_cold | met |
-| Amplifier input-referred offset, three sigma of 20 samples | within 10 mV | -5.4 mV | fast_hot | met |
-| Cs/Cf ratio error, sigma of 10 samples | at most 0.0775 % | 0.053 % | slow_cold | met |
+| Stage gain error of the extracted bank beyond the schematic bank's | at most 0.01 % | 0.016 % | fast_hot, -20 C | missed, pending |
+| Residue error at the sampling instant, sixteen inputs, extracted | at most 0.85 mV | 0.82 mV | fast_hot, 0.1567383 V | met |
+| Comparator trip point, +125 mV, three sigma of 15 samples | within 45 mV | 34.8 mV | slow_cold | met |
+| Comparator trip point, -125 mV, three sigma of 15 samples | within 45 mV | -39.1 mV | slow_cold | met |
+| Amplifier input-referred offset, three sigma of 20 samples, extracted | within 10 mV | -4.6 mV | slow_cold | met |
+| Cs/Cf ratio error, sigma of 10 samples, extracted | at most 0.0775 % | 0.031 % | fast_hot | met |
 | Input pair's Vds above saturation in the stage, extracted | at least 40 mV | 13.3 mV | slow_cold, 105 C | missed, pending |
 | NMOS cascode's Vds above saturation in the stage, extracted | at least 40 mV | 10.7 mV | slow_cold, 105 C | missed, pending |
 
