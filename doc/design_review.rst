@@ -1389,7 +1389,7 @@ and the covering run.
        and well ties, every port labelled.  The merge joins 252 fingers
        into 72 instances and keeps each of the 36 cap_cmim units.
      - bank.toml: DRC no violation, LVS 88 devices and 19 ports match,
-       19,608 um2, 971 fF of wiring.  The merge test on the bank's
+       19,608 um2, 989 fF of wiring.  The merge test on the bank's
        netlist.
    * - W2
      - On the extracted bank the converter's residue error rose to 1.14 to

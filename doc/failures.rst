@@ -865,12 +865,14 @@ and -0.4682617 V with the extracted bank, changed nothing.
 A neutralizing coupling of the same 4.13 fF from each top plate to the
 other side's summing node, added to the trial with the amplify-switch
 coupling alone, brought the error back to 0.79 mV.  The schematic bank
-without its former wire loads gave 0.89 mV at -0.4682617 V, and 0.77 mV
-with them (0.72 and 0.78 mV at the two ends with the Miller capacitors of
-6.1), so the figure moves by about 0.1 mV with small parasitics of the top
-plates.  Until the drawn bank carries the neutralizing coupling, the
-converter simulates the bank's schematic and the converter on the extracted
-bank stays on the pending list.
+without its former wire loads gave 0.89 mV at -0.4682617 V and 0.77 mV
+with them, and without them 0.72 and 0.78 mV at the two ends of full scale
+once the Miller capacitors of 6.1 were in, so the figure moves by about
+0.1 mV with small parasitics of the top plates.  The drawn bank now carries that coupling as metal beside each
+amplify switch, 4.25 and 4.23 fF against the switches' own 4.28 and
+4.29 fF, and convert at typ gave 0.69, 0.65 and 0.66 mV at -0.4682617,
++0.4692383 and +0.4067383 V on its extraction.  In the sign-off the worst
+residue error is 0.82 mV, at fast_hot and +0.1567383 V.
 
 6.3 settle's time step with the drawn bank
 ------------------------------------------
